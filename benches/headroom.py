@@ -1,0 +1,153 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pitmix import measure, netlist, spice
+
+T_LO = 1 / 2.43e9
+STOP = 20e-9
+WINDOW = 5 * T_LO
+MARGIN_V = 0.05
+DRIFT_V = 3e-3
+THETA = 0.9           # 1/V, series resistance and mobility term of eq. 3.20
+DUT_NETS = "rf_in rf_ls lo_p lo_n if_p if_n iref trim0 trim1 trim2 trim3 vdd 0".split()
+
+
+def find_devices(env):
+    cells = netlist.read([env["netlist"]] + [spice.ROOT / level for level in spice.LEVELS])
+    devices = netlist.flatten(cells, "pitmix", "xdut", DUT_NETS)
+    tail = "xdut.xcore.tail"
+    found = {
+        "m1": netlist.mosfets(devices, tail, "rf_ls"),
+        "m2": netlist.mosfets(devices, "if_p", tail),
+        "m3": netlist.mosfets(devices, "if_n", tail),
+    }
+    for name, fingers in found.items():
+        if not fingers:
+            raise spice.SimulationError(f"no {name} finger found by its nets in {env['netlist']}")
+    return devices, found
+
+
+def vector(data, name):
+    key = name.lower()
+    if key not in data:
+        raise spice.SimulationError(f"the simulation wrote no {name}")
+    return data[key]
+
+
+def margins(data, found, times):
+    """Worst Vds less Vdsat of each transistor over its fingers, at the given times."""
+    t = data["time"]
+    worst = {}
+    for name, fingers in found.items():
+        values = []
+        for finger in fingers:
+            d, _, s, _ = finger.nets
+            vds = np.abs(vector(data, f"v({d})") - vector(data, f"v({s})"))
+            vdsat = np.abs(vector(data, finger.probe("vdsat")))
+            values.append(np.interp(times, t, vds - vdsat).min())
+        worst[name] = measure.worst(values)[0]
+    return worst
+
+
+def deck(env, found, budgets):
+    nets = sorted({n for fingers in found.values() for f in fingers for n in (f.nets[0], f.nets[1], f.nets[2])})
+    saves = [f"v({n})" for n in nets] + [f.probe("vdsat") for fingers in found.values() for f in fingers]
+    text = spice.preamble(env, "pitmix headroom at the LO crossings") + """
+.param code=7 rf_amp=0 rf_ac=0 lo_amp=0.4
+vdd vdd 0 {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+"""
+    if budgets:
+        text += budget_probes(found)
+    text += f"""save {' '.join(saves)}
+tran 5p {STOP:.4g} 0 5p
+wrdata headroom.txt {' '.join(saves)}
+.endc
+.end
+"""
+    return text
+
+
+def budget_probes(found):
+    """Operating point with the LO held at its crossing bias, for the budget figures."""
+    gm = " + ".join(f.probe("gm") for f in found["m2"])
+    ib = " + ".join(f.probe("id") for f in found["m1"])
+    return f"""alterparam lo_amp=0
+reset
+op
+let gm_switch = {gm}
+let ib = {ib}
+let k3 = gm_switch^2 / (2 * ib)
+let lo_min = {THETA} * ib / (2 * k3) + sqrt(({THETA} * ib / (2 * k3))^2 + ib / k3)
+let drop = v(vdd) - (v(if_p) + v(if_n)) / 2
+echo "lo_min_v = $&lo_min"
+echo "drop_v = $&drop"
+alterparam lo_amp=0.4
+reset
+"""
+
+
+def lo_crossings(data, found):
+    t = data["time"]
+    gate_p, gate_n = found["m2"][0].nets[1], found["m3"][0].nets[1]
+    diff = vector(data, f"v({gate_p})") - vector(data, f"v({gate_n})")
+    times, slopes, _ = measure.crossings(t, diff)
+    last = times >= t[-1] - WINDOW
+    if last.sum() < 4:
+        raise spice.SimulationError(f"only {last.sum()} LO crossings in the last {WINDOW * 1e9:.2f} ns")
+    return t, diff, times[last], slopes[last]
+
+
+def drift(data, found):
+    """Change of the period means of the gates and TAIL over the last two LO periods."""
+    t = data["time"]
+    nets = {found["m2"][0].nets[1], found["m3"][0].nets[1], found["m2"][0].nets[2]}
+    change = []
+    for net in nets:
+        v = vector(data, f"v({net})")
+        means = [measure.mean(t, v, t[-1] - (k + 1) * T_LO, t[-1] - k * T_LO) for k in (0, 1)]
+        change.append(abs(means[0] - means[1]))
+    return max(change)
+
+
+def main(budgets=False):
+    env = spice.environment()
+    folder = Path(env["dir"])
+    devices, found = find_devices(env)
+    log = spice.run(deck(env, found, budgets), folder, "headroom", outputs=["headroom.txt"])
+    data = measure.read_wrdata(folder / "headroom.txt")
+
+    t, diff, times, slopes = lo_crossings(data, found)
+    settle = drift(data, found)
+    if settle > DRIFT_V:
+        raise spice.SimulationError(f"bias still moves {settle * 1e3:.1f} mV per LO period at {STOP * 1e9:.0f} ns")
+    worst = margins(data, found, times)
+
+    print(f"drift_mv = {settle * 1e3:.3f}")
+    for name, value in worst.items():
+        print(f"{name}_margin_v = {value:.4f}")
+    print(f"saturated = {int(min(worst.values()) >= MARGIN_V)}")
+    if budgets:
+        figures = dict(line.split(" = ") for line in log.splitlines() if line.count(" = ") == 1
+                       and line.split(" = ")[0] in ("lo_min_v", "drop_v"))
+        if len(figures) != 2:
+            raise spice.SimulationError("the operating point printed no lo_min_v or drop_v")
+        amplitude = measure.swing(t, diff, t[-1] - WINDOW, t[-1])
+        print(f"lo_amp_v = {amplitude:.4f}")
+        print(f"lo_amp_ratio = {amplitude / float(figures['lo_min_v']):.3f}")
+        print(f"lo_slope_v_per_ns = {np.min(np.abs(slopes)) * 1e-9:.2f}")
+        print(f"tail_margin_v = {worst['m1']:.4f}")
+        trim_drive(devices, data, folder)
+
+
+def trim_drive(devices, data, folder):
+    del devices, data, folder
+
+
+if __name__ == "__main__":
+    main(budgets="--budgets" in sys.argv[1:])

@@ -1,0 +1,16 @@
+pitmix input match with the LO held at its crossing bias
+.include spice/pitmix.spice
+.include spice/pitmix_core.spice
+.include spice/wires.spice
+.include benches/fixture.spice
+.option num_threads=1
+.param code=7 rf_amp=0 rf_ac=1 lo_amp=0
+vdd vdd 0 {vdd}
+
+.control
+ac lin 81 2.40e9 2.48e9
+let s11 = db(2*v(rf_a)-1)
+meas ac s11_worst max s11
+echo "s11_db = $&s11_worst"
+.endc
+.end

@@ -1,0 +1,53 @@
+"""Writing and running the benches' ngspice decks inside a signoff run folder."""
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["spice/pitmix.spice", "spice/pitmix_core.spice", "spice/wires.spice"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """What a command bench gets from signoff; a missing entry is an error, never a default."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise SimulationError("not set: " + " ".join(missing))
+    return {n[len("SIGNOFF_"):].lower(): os.environ[n] for n in names}
+
+
+def preamble(env, title):
+    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+    return f"""{title}
+.include {env['header']}
+.include {env['netlist']}
+{levels}
+.include {ROOT / 'benches/fixture.spice'}
+.option num_threads=1
+"""
+
+
+def run(deck, folder, name, outputs=(), timeout=1800):
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {path}")
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low or "timestep too small" in low:
+            raise SimulationError(f"{path}: {line.strip()}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SimulationError(f"{path} wrote no {output}")
+    return text
