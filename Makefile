@@ -18,7 +18,14 @@ VDD ?= 1.8
 
 all: netlists
 
-netlists: $(NETLISTS)
+LEVELS := spice/pitmix.spice spice/pitmix_core.spice spice/wires.spice
+
+netlists: $(NETLISTS) build/spice/pitmix.spice
+
+# the macro's hand-written levels as one file, the schematic that signoff reads for pitmix
+build/spice/pitmix.spice: $(LEVELS)
+	@mkdir -p build/spice
+	cat $(LEVELS) > $@
 
 # xschem exits 1 now and then when several start at once without a ~/.xschem
 build/xschem/%.spice: cells/%.sch
@@ -33,7 +40,7 @@ block-%: $(BLOCKNETS)
 	cd build/blocks/$*/$(PROCESS)_$(RES)_$(CAP)_$(TEMP)_$(VDD) && \
 	  sh $(CURDIR)/benches/blocks/header.sh $(PROCESS) $(RES) $(CAP) $(TEMP) $(VDD) > corner.spice && \
 	  cat $(addprefix $(CURDIR)/,$(BLOCKNETS)) > cells.spice && \
-	  cp $(CURDIR)/benches/blocks/$*.sp run.sp && \
+	  cp $(CURDIR)/benches/blocks/$*.sp run.sp && cp $(CURDIR)/benches/spiceinit .spiceinit && \
 	  ngspice -b run.sp > run.log 2>&1; rc=$$?; grep -E '^[a-z_0-9]+ *= ' run.log; exit $$rc
 
 # unit tests of the measurements, the trim procedure and the netlist reader

@@ -19,7 +19,8 @@ vlon lo_n_src 0 sin(0 {lo_amp} {f_lo} 0 0 180)
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 
-iref 0 iref 100u
+* the reference generator runs from vdd, so its output cannot rise above it
+biref 0 iref i=100u*min(1, max(0, (v(vdd) - v(iref)) / 0.2))
 rref iref 0 1meg
 
 * trim code bits at CMOS levels of the supply

@@ -15,7 +15,7 @@ DUT_NETS = "rf_in rf_ls lo_p lo_n if_p if_n iref trim0 trim1 trim2 trim3 vdd 0".
 
 
 def find_devices(env):
-    cells = netlist.read([env["netlist"]] + [spice.ROOT / level for level in spice.LEVELS])
+    cells = netlist.read([env["netlist"]])
     devices = netlist.flatten(cells, "pitmix", "xdut", DUT_NETS)
     tail = "xdut.xcore.tail"
     found = {
@@ -27,6 +27,15 @@ def find_devices(env):
         if not fingers:
             raise spice.SimulationError(f"no {name} finger found by its nets in {env['netlist']}")
     return devices, found
+
+
+def trim_switches(devices):
+    """The load's shunt switches: n-channel devices whose body sits on the output common mode."""
+    switches = [d for d in devices if d.model == "sky130_fd_pr__nfet_01v8" and d.nets[3] != "0"
+                and d.path.startswith("xdut.xcore.xload.")]
+    if not switches:
+        raise spice.SimulationError("no trim switch found in the load")
+    return switches
 
 
 def vector(data, name):
@@ -51,7 +60,7 @@ def margins(data, found, times):
     return worst
 
 
-def deck(env, found, budgets):
+def deck(env, devices, found, budgets):
     nets = sorted({n for fingers in found.values() for f in fingers for n in (f.nets[0], f.nets[1], f.nets[2])})
     saves = [f"v({n})" for n in nets] + [f.probe("vdsat") for fingers in found.values() for f in fingers]
     text = spice.preamble(env, "pitmix headroom at the LO crossings") + """
@@ -63,7 +72,7 @@ set wr_singlescale
 set wr_vecnames
 """
     if budgets:
-        text += budget_probes(found)
+        text += budget_probes(found, trim_switches(devices))
     text += f"""save {' '.join(saves)}
 tran 5p {STOP:.4g} 0 5p
 wrdata headroom.txt {' '.join(saves)}
@@ -73,7 +82,7 @@ wrdata headroom.txt {' '.join(saves)}
     return text
 
 
-def budget_probes(found):
+def budget_probes(found, switches):
     """Operating point with the LO held at its crossing bias, for the budget figures."""
     gm = " + ".join(f.probe("gm") for f in found["m2"])
     ib = " + ".join(f.probe("id") for f in found["m1"])
@@ -84,9 +93,12 @@ let gm_switch = {gm}
 let ib = {ib}
 let k3 = gm_switch^2 / (2 * ib)
 let lo_min = {THETA} * ib / (2 * k3) + sqrt(({THETA} * ib / (2 * k3))^2 + ib / k3)
-let drop = v(vdd) - (v(if_p) + v(if_n)) / 2
 echo "lo_min_v = $&lo_min"
-echo "drop_v = $&drop"
+alterparam code=15
+reset
+op
+""" + "".join(f"let drive = v({s.nets[1]}) - v({s.nets[2]})\necho \"trim_vgs = $&drive\"\n"
+              for s in switches) + """alterparam code=7
 alterparam lo_amp=0.4
 reset
 """
@@ -119,7 +131,7 @@ def main(budgets=False):
     env = spice.environment()
     folder = Path(env["dir"])
     devices, found = find_devices(env)
-    log = spice.run(deck(env, found, budgets), folder, "headroom", outputs=["headroom.txt"])
+    log = spice.run(deck(env, devices, found, budgets), folder, "headroom", outputs=["headroom.txt"])
     data = measure.read_wrdata(folder / "headroom.txt")
 
     t, diff, times, slopes = lo_crossings(data, found)
@@ -133,20 +145,18 @@ def main(budgets=False):
         print(f"{name}_margin_v = {value:.4f}")
     print(f"saturated = {int(min(worst.values()) >= MARGIN_V)}")
     if budgets:
-        figures = dict(line.split(" = ") for line in log.splitlines() if line.count(" = ") == 1
-                       and line.split(" = ")[0] in ("lo_min_v", "drop_v"))
-        if len(figures) != 2:
-            raise spice.SimulationError("the operating point printed no lo_min_v or drop_v")
+        figures = dict(line.split(" = ") for line in log.splitlines() if line.startswith("lo_min_v = "))
+        drives = [float(line.split(" = ")[1]) for line in log.splitlines() if line.startswith("trim_vgs = ")]
+        if len(figures) != 1 or len(drives) != len(trim_switches(devices)):
+            raise spice.SimulationError("the operating point did not print every budget figure")
         amplitude = measure.swing(t, diff, t[-1] - WINDOW, t[-1])
         print(f"lo_amp_v = {amplitude:.4f}")
         print(f"lo_amp_ratio = {amplitude / float(figures['lo_min_v']):.3f}")
         print(f"lo_slope_v_per_ns = {np.min(np.abs(slopes)) * 1e-9:.2f}")
         print(f"tail_margin_v = {worst['m1']:.4f}")
-        trim_drive(devices, data, folder)
-
-
-def trim_drive(devices, data, folder):
-    del devices, data, folder
+        common = (vector(data, "v(if_p)") + vector(data, "v(if_n)")) / 2
+        print(f"drop_v = {float(env['vdd']) - measure.mean(t, common, t[-1] - WINDOW, t[-1]):.4f}")
+        print(f"trim_drive_v = {measure.worst(drives)[0]:.4f}")
 
 
 if __name__ == "__main__":

@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {every inverter is a number of equal units (n 3.5/0.15, p 8/0.15 in two fingers), so all trip points are equal and the DC-coupled chain rests at the trip point of the first stage, where RFBP and RFBN hold it} 180 -340 0 0 0.2 0.2 {}
-T {no termination on LO_P, LO_N: the pin sees CIN in series with the first gate (about 30 fF), so the 50 ohm source delivers nearly its open-circuit 0.4 V} -420 -340 0 0 0.2 0.2 {}
-T {CIN 10x10 um, 0.2 pF: about 7 times the first stage input, 0.35 V of the 0.4 V drive reaches the gate} -420 60 0 0 0.2 0.2 {}
-T {RFBP, RFBN W 0.35 L 10, about 11 kohm: sets the DC point only. Kept low for its thermal noise (13 nV/rtHz) and a 2.5 ns bias time constant} 20 -300 0 0 0.2 0.2 {}
+T {every stage repeats one unit inverter (n 3.5/0.15, p 8/0.15 in two fingers) instead of widening it with nf, so all stages share one trip point and the DC-coupled chain rests where RFBP, RFBN hold the first stage} 180 -340 0 0 0.2 0.2 {}
+T {no termination on LO_P, LO_N: each pin sees CIN in series with the first gate (some 10 fF), so the 50 ohm source delivers nearly its open-circuit 0.4 V} -420 -340 0 0 0.2 0.2 {}
+T {CIN 10x10 um, 0.2 pF: large against the first gate, so 0.38 V of the 0.4 V drive reaches it} -420 60 0 0 0.2 0.2 {}
+T {RFBP, RFBN W 0.35 L 10, about 11 kohm: sets the DC point only. Kept low for its thermal noise (13 nV/rtHz) and a 2.4 ns bias time constant} 20 -300 0 0 0.2 0.2 {}
 T {1 unit: 1.7 um2 of gate. A second unit lowers the 1 MHz noise by about 11 percent for 0.2 mW more} 180 130 0 0 0.2 0.2 {}
 T {1 unit: light load on the first stage} 430 130 0 0 0.2 0.2 {}
-T {3 units: fanout 3 from stage 2} 680 130 0 0 0.2 0.2 {}
-T {5 units: edge into Cc, 10 V/ns at the gates at ss, 85 C, 1.62 V} 930 130 0 0 0.2 0.2 {}
+T {3 units: fanout 3 from stage 2, 1.7 into stage 4} 680 130 0 0 0.2 0.2 {}
+T {5 units: edge into Cc, keeps 10 V/ns at the switch gates at ss, 85 C, 1.62 V} 930 130 0 0 0.2 0.2 {}
 T {N chain: same sizes and reasons as the P chain, no coupling between the two} -420 360 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -260 0 0 {name=p1 lab=LO_P}
 C {devices/ipin.sym} -400 -230 0 0 {name=p2 lab=LO_N}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {M2, M3: 96 fingers of 4.5 um at L 0.15, 65 um2 a switch for the flicker density at 1 MHz} 60 -80 0 0 0.2 0.2 {}
-T {Cc 0.1 pF against about 0.28 pF of gate: a rail-to-rail buffer edge gives about 0.4 V of differential amplitude} -160 -260 0 0 0.2 0.2 {}
-T {Rb 1 kohm: six times the gate node reactance at the LO, 0.4 ns to VLO, 4 nV per root Hz at the gate} -560 80 0 0 0.2 0.2 {}
+T {Cc 0.13 pF against about 0.49 pF of gate with overlap: about 0.45 V of differential amplitude, 2.8 times V_LO,min at typical} -160 -260 0 0 0.2 0.2 {}
+T {Rb 1 kohm: nine times the gate node reactance at the LO, 0.6 ns to VLO, 4 nV per root Hz at the gate} -560 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 L=0.15 W=432 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=IF_P}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
@@ -17,10 +17,10 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=IF_N}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=GN}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -200 0 0 {name=CCP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -200 0 0 {name=CCP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -230 0 0 {name=l9 lab=LOB_P}
 C {devices/lab_pin.sym} -100 -170 0 0 {name=l10 lab=GP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=CCN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=CCN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l11 lab=LOB_N}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l12 lab=GN}
 C {sky130_fd_pr/res_high_po_1p41.sym} -300 0 0 0 {name=RBP L=3.1 model=res_high_po_1p41 spiceprefix=X mult=1}

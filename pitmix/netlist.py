@@ -61,7 +61,8 @@ def parse(text):
             cells[current.name] = current
             current = None
         elif current is not None and keyword[0] == "x":
-            positional = [w for w in words if "=" not in w]
+            first_parameter = next((i for i, w in enumerate(words) if "=" in w), len(words))
+            positional = words[:first_parameter]
             if len(positional) < 3:
                 raise ValueError(f"instance with no nodes: {line!r}")
             current.instances.append(

@@ -5,7 +5,6 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["spice/pitmix.spice", "spice/pitmix_core.spice", "spice/wires.spice"]
 
 
 class SimulationError(RuntimeError):
@@ -22,11 +21,9 @@ def environment():
 
 
 def preamble(env, title):
-    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     return f"""{title}
 .include {env['header']}
 .include {env['netlist']}
-{levels}
 .include {ROOT / 'benches/fixture.spice'}
 .option num_threads=1
 """
@@ -36,6 +33,7 @@ def run(deck, folder, name, outputs=(), timeout=1800):
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    (folder / ".spiceinit").write_text((ROOT / "benches/spiceinit").read_text())
     env = dict(os.environ, PYTHONPATH=str(ROOT))
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,

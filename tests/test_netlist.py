@@ -9,7 +9,7 @@ xpair T B VSS pair
 .ends top
 .subckt gm IN OUT VSS
 XM1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24
-+ ad=1 as=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as=1
 XC1 IN VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 .ends gm
 .subckt pair T OUT VSS

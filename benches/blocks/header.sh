@@ -17,10 +17,11 @@ done
 echo ".include $kit/corners/$process.spice"
 echo ".include $kit/corners/$process/specialized_cells.spice"
 name() { case $1 in nom) echo typical ;; *) echo "$1" ;; esac; }
+# the fixed-width resistor cells live in the rescap files, which exist only for
+# matched corners, so a mixed corner takes the typical file for those cells
 rescap="$kit/rescap/res_$(name "$res")__cap_$(name "$cap")"
-if [ -f "$rescap.spice" ]; then
-  echo ".include $rescap.spice"
-  echo ".include ${rescap}__lin.spice"
-fi
+[ -f "$rescap.spice" ] || rescap="$kit/rescap/res_typical__cap_typical"
+echo ".include $rescap.spice"
+echo ".include ${rescap}__lin.spice"
 echo ".temp $temp"
 echo ".param vdd=$vdd"

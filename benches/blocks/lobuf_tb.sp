@@ -2,15 +2,19 @@ pitmix_lobuf block bench: 50 ohm antiphase LO into the switch-pair gates, power,
 .include corner.spice
 .include cells.spice
 .option num_threads=1
+* keep sparse, KLU breaks .noise
+.option sparse
+.param flo=2.43g
 .csparam vsupply={vdd}
-.csparam flo=2.43e9
+.csparam lo_frequency={flo}
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * lo sources
-vlop srcp vss dc 0 sin(0 0.4 2.43g 0 0 0)
-vlon srcn vss dc 0 sin(0 0.4 2.43g 0 0 180)
+* ac 1 only marks vlop as the .noise input, no ac analysis is run
+vlop srcp vss dc 0 ac 1 sin(0 0.4 {flo} 0 0 0)
+vlon srcn vss dc 0 sin(0 0.4 {flo} 0 0 180)
 rsrcp srcp lo_p 50
 rsrcn srcn lo_n 50
 
@@ -54,7 +58,7 @@ print trip_point_v
 print chain_rest_v
 
 * noise from the lo_p source, every stage at its trip point
-noise v(lob_p) vlop lin 2 1meg 2.43g 1
+noise v(lob_p) vlop lin 2 1meg $&lo_frequency 1
 setplot noise1
 let noise_1mhz_nv = onoise_spectrum[0]*1e9
 let noise_2g43_nv = onoise_spectrum[1]*1e9
@@ -73,31 +77,26 @@ end
 * lo drive at the gates
 save v(gate_p) v(gate_n) i(vsup)
 tran 1p 10n 0 1p
-let period = 1/flo
+let period = 1/lo_frequency
+let window_start = 10n - 4*period
 let vdiff = v(gate_p) - v(gate_n)
 meas tran vdiff_max max vdiff from=8n to=10n
 meas tran vdiff_min min vdiff from=8n to=10n
 let lo_amp_v = (vdiff_max - vdiff_min)/2
 print lo_amp_v
 
-* crossing slope, four rising and four falling crossings
+* crossing slope, mean of a rising and a falling crossing
 let slope = deriv(vdiff)
-let slope_sum = 0
-let edge = 1
-repeat 4
-  meas tran t_rise when vdiff=0 rise=$&edge td=8n
-  meas tran t_fall when vdiff=0 fall=$&edge td=8n
-  meas tran s_rise find slope at=$&t_rise
-  meas tran s_fall find slope at=$&t_fall
-  let slope_sum = slope_sum + s_rise - s_fall
-  let edge = edge + 1
-end
-let slope_v_per_ns = slope_sum/8*1e-9
+meas tran t_rise when vdiff=0 rise=1 td=8n
+meas tran t_fall when vdiff=0 fall=1 td=8n
+meas tran s_rise find slope at=$&t_rise
+meas tran s_fall find slope at=$&t_fall
+let slope_v_per_ns = (s_rise - s_fall)/2*1e-9
 print slope_v_per_ns
 
-* duty and skew, each gate through its own mean
-meas tran mean_p avg v(gate_p) from=8n to=10n
-meas tran mean_n avg v(gate_n) from=8n to=10n
+* duty and skew, each gate through its own mean over whole periods
+meas tran mean_p avg v(gate_p) from=$&window_start to=10n
+meas tran mean_n avg v(gate_n) from=$&window_start to=10n
 meas tran rise_p when v(gate_p)=$&mean_p rise=1 td=8n
 meas tran rise_n when v(gate_n)=$&mean_n rise=1 td=$&rise_p
 meas tran fall_p when v(gate_p)=$&mean_p fall=1 td=$&rise_p
@@ -107,8 +106,7 @@ print duty_error_ps
 print high_time_error_ps
 
 * supply power over four whole lo periods
-let power_start = 10n - 4*period
-meas tran supply_current avg i(vsup) from=$&power_start to=10n
+meas tran supply_current avg i(vsup) from=$&window_start to=10n
 let power_mw = -supply_current*vsupply*1e3
 print power_mw
 .endc

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, by working concrete cases through it at the worst corners. A second review of the plan followed. Each finding is listed with its failing case, its severity, the fix and the test or run that covers it. Where that test is not built yet, the row says where it comes.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A trim array in the load's DC path moves the drop by up to 1.41 times, which takes the IF node to about 0.1 V at ss, 85 C and 1.62 V.
+     - blocks the design
+     - Fixed load resistors set the common mode and the trim is a DC-free shunt between IF_P and IF_N.
+     - headroom at the default code, the conversion readings at codes 0 and 15, and the load bench's common-mode shift over all codes (below 1e-9 V)
+   * - R2
+     - With body effect and the resistor corners, no common mode serves both the stack at ss and the trim switches at ff.
+     - blocks the design
+     - Trim switches in an isolated p-well with the body on the output common mode, gates from VDD, drop window 0.80 to 0.95 V.
+     - load_drop and trim_gate_drive rows; the load bench at the crossings of transistors against resistors (run outside CI); conversion_gain at ss and ff
+   * - R3
+     - A linear 4-bit law cannot span plus and minus 3 dB with 0.4 dB steps.
+     - misses the spread row
+     - Default code 0111, range +2.6 and -2.2 dB, largest step 0.42 dB.
+     - the load bench prints every code; gain_spread_db once conversion runs at every corner
+   * - R4
+     - Eq. 3.3 refers the gain to the open-circuit source voltage, 6 dB away from the incident voltage.
+     - misses model_agreement
+     - The model's gain is twice eq. 3.3 with the simulated commutation gain.
+     - the model's known-answer test, which comes with the model in release 0.3
+   * - R5
+     - Switch flicker at a 1 MHz IF dominates with 30 um2 switches at 5 V/ns.
+     - misses noise_figure_dsb
+     - 65 um2 a switch and at least 10 V/ns at the crossing.
+     - lo_slope row (15.6 V/ns at typical); noise_figure_dsb with the model
+   * - R6
+     - Probing Vdsat by device name fails on the extracted core.
+     - blocks release 0.2
+     - The headroom bench finds M1, M2 and M3 by their nets, every finger, and fails when none is found.
+     - tests/test_netlist.py (a flat, renumbered netlist); saturation_yield on the extracted core in release 0.2
+   * - R7
+     - Halving M1's fingers moves no row after trim.
+     - blocks the fault requirement
+     - Faults are C1 a decade low and Cadd ten times too large.
+     - the c1_decade_low fault (s11); the Cadd fault comes with the model
+   * - R8
+     - A 16 dB target needs gm over Id near 3.
+     - costs margin
+     - The fixed load sets the highest gain and the target sits below it.
+     - conversion_gain_typical (23.0 dB at typical, 25.6 dB at code 0000)
+   * - R9
+     - The start-up figure watched only the buffer amplitude.
+     - costs margin
+     - startup covers M1's gate, the switch gates, TAIL and the buffer.
+     - startup row; the bench found a zero-current state of the mirror, now removed by a start-up transistor
+   * - R10
+     - The CI budget was under-counted.
+     - costs margin
+     - The four conversion transients of a point run in one ngspice process.
+     - the elapsed time that CI prints
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - LO buffer noise moves the switching instants of the whole tail current, and the two chains do not cancel. The LO buffer bench gives about 26 nV per root Hz at each switch gate at 1 MHz, against 8 nV for one switch.
+     - misses noise_figure_dsb
+     - The model must take each buffer stage's .noise density at its crossing bias, divide by the slope and add it to F_DSB.
+     - noise_figure_dsb with the model in release 0.3 (listed in signoff/pending)
+   * - S2
+     - The headroom bench measures before the AC-coupled gates settle, so a rise of the crossing voltage is missed.
+     - costs margin
+     - Rb is 1 kohm (0.6 ns with the gate node), the transient runs 20 ns, and the bench fails unless the period means of both gates and TAIL repeat within 3 mV.
+     - saturation_yield (drift below 0.7 mV in every sample)
+   * - S3
+     - Production trim reads a pad loaded by 10 pF of probe, which lowers the reading at code 0000 and leaves the resistor spread untrimmed.
+     - misses the spread row
+     - Readings with the pad load and a 1 MHz tester IF, gain checked with the normal 1 pF.
+     - the tester's trim procedure of release 0.3 (listed in signoff/pending)
+   * - S4
+     - Slow transistors with low resistors at -20 C reduce the trim switches' gate drive.
+     - costs margin
+     - Drop raised to 0.91 V, trim switches twice as wide.
+     - the load bench at ss, res low, -20 C: shunt 2.2 percent below typical, 0.05 dB at code 0111
+   * - S5
+     - The IIP3 model covers only M1 and misses clipping at the IF at low supply.
+     - misses the iip3 row
+     - The model must include the output-voltage dependence of M1, the pair and the trim switches, checked by a two-tone transient at 1.62 V, ss and 85 C.
+     - iip3 with the model in release 0.3 (listed in signoff/pending)
