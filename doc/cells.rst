@@ -1,0 +1,77 @@
+Leaf cells
+==========
+
+Each cell's sizes carry a short reason beside the device in its schematic. The hand calculations and the block simulations behind them are kept here.
+
+pitmix_gm
+---------
+
+M1 is 22 fingers of 5 um at L 0.15 um. At 2.4 mA, the current it carries with the LO running, it has a gm near 24 mS and a Cgs near 85 fF, from a DC sweep of nfet_01v8 at tt with Vds 0.3 V. The current is set by the power row and the noise match. Cadd was chosen with F_M1 of eq. 2.20 of the thesis on geometric programming (Application of geometric programming to the design of a low-noise amplifier and a radio-frequency signal mixer integrated in CMOS technology, section 2.3.2), with gamma 2, delta 4, alpha 0.8 and rg 3 ohm. The inductor losses come from a Q of 10 on the resonating inductance, and the gain column is (2/pi) gm RL / (omega Ct Rs) against the incident voltage with RL 758 ohm, before the losses of the pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cadd (fF)
+     - Ct (fF)
+     - Lg + Ls (nH)
+     - inductor loss (ohm)
+     - F_M1
+     - ideal gain (dB)
+   * - 0
+     - 85
+     - 49.6
+     - 76.4
+     - 1.58
+     - 45.0
+   * - 100
+     - 185
+     - 22.8
+     - 35.1
+     - 1.23
+     - 38.2
+   * - 200
+     - 285
+     - 14.8
+     - 22.8
+     - 1.26
+     - 34.5
+   * - 300
+     - 385
+     - 11.0
+     - 16.9
+     - 1.36
+     - 31.8
+   * - 400
+     - 485
+     - 8.7
+     - 13.4
+     - 1.50
+     - 29.8
+   * - 500
+     - 585
+     - 7.2
+     - 11.1
+     - 1.67
+     - 28.2
+
+F_M1 has a broad minimum near 0.1 to 0.2 pF, but there Lg grows past 15 nH and the gain, which then sits near 35 dB, would have to be trimmed down by more than the trim range. Cadd of 0.40 pF (MIM 14 by 14 um) gives F_M1 of 1.5, an inductance of 8.7 nH that a board inductor reaches, and about 30 dB before the pair's losses. The bench inductors are Lg 8.5 nH and Ls 0.9 nH, which put Re(Zin) at 50 ohm with the Q of 10. The s11 bench reads -22.4 dB at tt and -13.2 dB at ff. C1 (2.9 pF) is a DC block whose 22 ohm of reactance at 2.45 GHz is taken up by Lg. R_A (10 kohm) feeds VG to the gate.
+
+pitmix_pair
+-----------
+
+Each switch is 96 fingers of 4.5 um at L 0.15 um, 64.8 um2 of gate. The `.noise` run `make block-switch_noise_tb BLOCKCELLS=pitmix_pair` (tt, 27 C, one switch at 1.15 mA with its source grounded for AC) gives a gate-referred density of 4.7 nV per root Hz at 1 MHz and 2.1 nV at 10 MHz. Cc (MIM 8 by 8 um, 0.13 pF) against about 0.49 pF of gate sets the LO amplitude at the gates, 0.46 V differential at tt. Rb (1 kohm) returns each gate to VLO with a time constant near 0.6 ns and adds about 4 nV per root Hz of its own.
+
+pitmix_load
+-----------
+
+RL is res_high_po 5.73 um wide and 12.1 um long (758 ohm), a 0.91 V drop at 1.2 mA. The trim shunt is built from one unit resistor of 7.45 kohm, so that the shunt conductance is linear in the code with x = 2 G_LSB RL of 0.050. The load bench `make block-load_tb BLOCKCELLS=pitmix_load` reads, at 20 MHz and tt, +2.48 dB at code 0000 and -2.19 dB at 1111 against 0111, and a largest step of 0.40 dB. In the whole cell the pair's output conductance during the LO crossings compresses that range to 3.99 dB between codes 0000 and 1111 (conversion bench, tt).
+
+pitmix_bias
+-----------
+
+A replica stack of one M1 finger under eight switch fingers carries IREF, so M1 runs at 22 times IREF with the Vds that the pair gives it. A second copy feeds a PMOS mirror, which drives a diode-connected switch replica over RX (2.6 kohm) to make VLO, so that TAIL sits near Vdsat of M1 plus 0.15 V at the LO crossing. The start-up transistor MST conducts only in the zero-current state.
+
+pitmix_lobuf
+------------
+
+Each phase is an AC-coupled chain of four inverters built from one unit (nfet 3.5 um, pfet 8 um, L 0.15 um), 1, 1, 3 and 5 units, with a feedback resistor around the first stage. The block bench `make block-lobuf_tb BLOCKCELLS=pitmix_lobuf` reads 4.9 mW for both chains at tt and at least 10.9 V/ns at the crossings at every corner it was run at, into a stand-in pair with Cc of 0.1 pF.
