@@ -14,7 +14,7 @@ CAP ?= nom
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists test check signoff conversion clean block-%
+.PHONY: all netlists test check signoff conversion plots clean block-%
 
 all: netlists
 
@@ -57,6 +57,10 @@ check: netlists test signoff
 # the main job: typical conversion after trim
 conversion: netlists
 	signoff sim signoff/pitmix.toml conversion --corner tt
+
+# the README's figure, from the values of the last whole signoff run
+plots:
+	$(PYTHON) doc/plots/gain_corners.py build/signoff/pitmix/spec/values.csv doc/gain_corners.png
 
 clean:
 	rm -rf build

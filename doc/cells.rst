@@ -74,4 +74,4 @@ A replica stack of one M1 finger under eight switch fingers carries IREF, so M1 
 pitmix_lobuf
 ------------
 
-Each phase is an AC-coupled chain of four inverters built from one unit (nfet 3.5 um, pfet 8 um, L 0.15 um), 1, 1, 3 and 5 units, with a feedback resistor around the first stage. The block bench `make block-lobuf_tb BLOCKCELLS=pitmix_lobuf` reads 4.9 mW for both chains at tt and at least 10.9 V/ns at the crossings at every corner it was run at, into a stand-in pair with Cc of 0.1 pF.
+Each phase is an AC-coupled chain of four inverters built from one unit (nfet 3.5 um, pfet 8 um, L 0.15 um), 1, 1, 3 and 5 units, with a feedback resistor around the first stage. The block bench `make block-lobuf_tb BLOCKCELLS=pitmix_lobuf` reads, into a stand-in pair with the pair's Cc of 0.13 pF, 0.40 V of differential amplitude at 16.9 V/ns and 5.2 mW for both chains at tt, and 0.35 V at 11.8 V/ns at ss, 85 C and 1.62 V. With the first cut's Cc of 0.1 pF it reached at least 10.3 V/ns at every corner it was run at, and 0.26 to 0.29 V of amplitude at ss and 85 C, which is why Cc was raised.

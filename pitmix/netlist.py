@@ -1,5 +1,3 @@
-"""SPICE netlist reading: subcircuits, their instances, and kit devices found by net."""
-
 from dataclasses import dataclass, field
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Writing and running the benches' ngspice decks inside a signoff run folder."""
-
 import os
 import subprocess
 from pathlib import Path

@@ -27,8 +27,8 @@ cwiregp gate_p vss 10f
 cwiregn gate_n vss 10f
 
 * switch pair gates
-xccp lob_p gate_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
-xccn lob_n gate_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
+xccp lob_p gate_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1
+xccn lob_n gate_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1
 xrbp gate_p vlo vss sky130_fd_pr__res_high_po w=1.41 l=3.1 mult=1
 xrbn gate_n vlo vss sky130_fd_pr__res_high_po w=1.41 l=3.1 mult=1
 xm2 drain gate_p tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=432 nf=96 ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0

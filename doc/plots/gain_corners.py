@@ -1,0 +1,42 @@
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROWS = {"conversion_gain": "after trim", "conversion_gain_untrimmed": "default code 0111"}
+
+
+def read(path):
+    gains = {label: {} for label in ROWS.values()}
+    with open(path) as table:
+        for row, where, value, unit, source in csv.reader(table):
+            if row in ROWS and source == "schematic":
+                gains[ROWS[row]][where] = float(value)
+    if not all(gains.values()):
+        raise SystemExit(f"{path} holds no conversion gains")
+    return gains
+
+
+def plot(gains, out):
+    points = sorted(gains["after trim"])
+    labels = [p.replace(" temp=", "\n").replace(" vdd=", " C\n") + " V" for p in points]
+    figure, axes = plt.subplots(figsize=(7, 3.4), dpi=100)
+    for label, marker in zip(gains, "os"):
+        axes.plot(range(len(points)), [gains[label][p] for p in points], marker, label=label)
+    axes.axhline(12, color="k", linewidth=0.8)
+    axes.set_xticks(range(len(points)), labels, fontsize=6)
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_ylim(10, 26)
+    axes.legend(fontsize=7)
+    axes.set_title("conversion bench, schematic, signoff run at every corner end", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+if __name__ == "__main__":
+    values = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pitmix/spec/values.csv")
+    plot(read(values), Path(sys.argv[2] if len(sys.argv) > 2 else "doc/gain_corners.png"))
