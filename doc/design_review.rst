@@ -79,7 +79,7 @@ Second review
      - Fix
      - Covered by
    * - S1
-     - LO buffer noise moves the switching instants of the whole tail current, and the two chains do not cancel. The LO buffer bench gives about 26 nV per root Hz at each switch gate at 1 MHz, against 8 nV for one switch.
+     - LO buffer noise moves the switching instants of the whole tail current, and the two chains do not cancel. From the LO buffer bench's .noise density and its crossing slope, each chain acts like about 26 nV per root Hz at a switch gate at 1 MHz (an estimate), against 4.7 nV for one switch.
      - misses noise_figure_dsb
      - The model must take each buffer stage's .noise density at its crossing bias, divide by the slope and add it to F_DSB.
      - noise_figure_dsb with the model in release 0.3 (listed in signoff/pending)
