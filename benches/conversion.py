@@ -24,9 +24,11 @@ def common_mode(path):
     return measure.mean(data["time"], (data["v(if_p)"] + data["v(if_n)"]) / 2, SETTLE, WINDOW_END)
 
 
-def transient(name):
+def transient(name, temp=None):
+    # reset restores the deck's temperature, so the corner's is set after it
+    option = "" if temp is None else f"option temp={temp}\n"
     return f"""reset
-tran 10p {STOP:.4g} 0 10p
+{option}tran 10p {STOP:.4g} 0 10p
 wrdata {name} v(if_p) v(if_n)
 """
 
@@ -54,16 +56,9 @@ shell python3 {Path(__file__).resolve()} trim read_{low}.txt read_{high}.txt
 * the corner's end at the chosen code and at the default code
 source trim_code.cir
 alterparam vdd={env['vdd']}
-reset
-option temp={env['temp']}
-tran 10p {STOP:.4g} 0 10p
-wrdata end_trimmed.txt v(if_p) v(if_n)
+{transient("end_trimmed.txt", env["temp"])}
 alterparam code={DEFAULT_CODE}
-reset
-option temp={env['temp']}
-tran 10p {STOP:.4g} 0 10p
-wrdata end_default.txt v(if_p) v(if_n)
-.endc
+{transient("end_default.txt", env["temp"])}.endc
 .end
 """
 

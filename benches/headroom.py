@@ -60,7 +60,7 @@ def margins(data, found, times):
     return worst
 
 
-def deck(env, devices, found, budgets):
+def deck(env, found, switches):
     nets = sorted({n for fingers in found.values() for f in fingers for n in (f.nets[0], f.nets[1], f.nets[2])})
     saves = [f"v({n})" for n in nets] + [f.probe("vdsat") for fingers in found.values() for f in fingers]
     text = spice.preamble(env, "pitmix headroom at the LO crossings") + """
@@ -71,8 +71,8 @@ vdd vdd 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 """
-    if budgets:
-        text += budget_probes(found, trim_switches(devices))
+    if switches:
+        text += budget_probes(found, switches)
     text += f"""save {' '.join(saves)}
 tran 5p {STOP:.4g} 0 5p
 wrdata headroom.txt {' '.join(saves)}
@@ -131,7 +131,8 @@ def main(budgets=False):
     env = spice.environment()
     folder = Path(env["dir"])
     devices, found = find_devices(env)
-    log = spice.run(deck(env, devices, found, budgets), folder, "headroom", outputs=["headroom.txt"])
+    switches = trim_switches(devices) if budgets else []
+    log = spice.run(deck(env, found, switches), folder, "headroom", outputs=["headroom.txt"])
     data = measure.read_wrdata(folder / "headroom.txt")
 
     t, diff, times, slopes = lo_crossings(data, found)
@@ -147,7 +148,7 @@ def main(budgets=False):
     if budgets:
         figures = dict(line.split(" = ") for line in log.splitlines() if line.startswith("lo_min_v = "))
         drives = [float(line.split(" = ")[1]) for line in log.splitlines() if line.startswith("trim_vgs = ")]
-        if len(figures) != 1 or len(drives) != len(trim_switches(devices)):
+        if len(figures) != 1 or len(drives) != len(switches):
             raise spice.SimulationError("the operating point did not print every budget figure")
         amplitude = measure.swing(t, diff, t[-1] - WINDOW, t[-1])
         print(f"lo_amp_v = {amplitude:.4f}")
