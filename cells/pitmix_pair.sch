@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {M2, M3: 96 fingers of 4.5 um at L 0.15, 65 um2 a switch; .noise gives 4.7 nV per root Hz at the gate at 1 MHz (tt, block-switch_noise_tb)} 60 -80 0 0 0.2 0.2 {}
+T {M2, M3: 96 fingers of 3.6 um at L 0.2, 69 um2 a switch. L 0.2 rather than 0.15 halves the output conductance that both switches put across the IF during the LO overlap, which set most of the supply dependence of the gain} 60 -80 0 0 0.2 0.2 {}
 T {Cc 0.13 pF against about 0.49 pF of gate with overlap: about 0.45 V of differential amplitude, 2.8 times V_LO,min at typical} -160 -260 0 0 0.2 0.2 {}
 T {Rb 1 kohm: nine times the gate node reactance at the LO, 0.6 ns to VLO, 4 nV per root Hz at the gate} -560 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 L=0.15 W=432 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 L=0.2 W=345.6 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=IF_P}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M3 L=0.15 W=432 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M3 L=0.2 W=345.6 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=IF_N}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=GN}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=TAIL}
