@@ -1,9 +1,12 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
 CELLS := pitmix_gm pitmix_pair pitmix_load pitmix_bias pitmix_lobuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BLOCKS := pitmix_gm pitmix_pair pitmix_load pitmix_bias
+CORE_GDS := build/layout/pitmix_core/pitmix_core.gds
 
 # block bench cells and corner, for runs outside signoff
 BLOCKCELLS ?= $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
@@ -14,24 +17,31 @@ CAP ?= nom
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists test check signoff conversion plots clean block-%
+.PHONY: all netlists layout test check signoff conversion plots clean block-%
 
-all: netlists
+all: netlists layout
 
-LEVELS := spice/pitmix.spice spice/pitmix_core.spice spice/wires.spice
+netlists: $(NETLISTS)
 
-netlists: $(NETLISTS) build/spice/pitmix.spice
-
-# the macro's hand-written levels as one file, the schematic that signoff reads for pitmix
-build/spice/pitmix.spice: $(LEVELS)
-	@mkdir -p build/spice
-	cat $(LEVELS) > $@
+layout: $(CORE_GDS)
 
 # xschem exits 1 now and then when several start at once without a ~/.xschem
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# each block's script reads its sizes from the netlist, and starts from an empty folder
+build/layout/%/done: layout/%.tcl layout/netlist.tcl build/xschem/%.spice
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1
+	@test -s build/layout/$*/$*.mag || { echo "magic drew no $*"; exit 1; }
+	@touch $@
+
+$(CORE_GDS): layout/pitmix_core.tcl $(BLOCKS:%=build/layout/%/done)
+	@mkdir -p build/layout/pitmix_core
+	cd build/layout/pitmix_core && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pitmix_core.tcl > magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # one block bench at one corner: make block-lobuf_tb PROCESS=ss TEMP=-20 VDD=1.62
 block-%: $(BLOCKNETS)
@@ -48,14 +58,14 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config; done
 
-check: netlists test signoff
+check: netlists layout test signoff
 
 # the main job: typical conversion after trim
-conversion: netlists
+conversion: netlists layout
 	signoff sim signoff/pitmix.toml conversion --corner tt
 
 # the README's figure, from the values of the last whole signoff run

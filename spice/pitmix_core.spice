@@ -4,6 +4,4 @@ xgm RF_IN RF_LS TAIL VG VSS pitmix_gm
 xpair TAIL LOB_P LOB_N VLO IF_P IF_N VSS pitmix_pair
 xload IF_P IF_N TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS pitmix_load
 xbias IREF VG VLO VDD VSS pitmix_bias
-* estimated routing until the core is drawn
-xwires TAIL VG VLO IF_P IF_N VSS pitmix_core_wires
 .ends pitmix_core
