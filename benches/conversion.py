@@ -53,8 +53,9 @@ alterparam code={high}
 {transient(f"read_{high}.txt")}
 shell python3 {Path(__file__).resolve()} trim read_{low}.txt read_{high}.txt
 
-* the corner's end at the chosen code and at the default code
+* the trim point at the chosen code, then the corner's end at that code and at the default code
 source trim_code.cir
+{transient("trim_point.txt")}
 alterparam vdd={env['vdd']}
 {transient("end_trimmed.txt", env["temp"])}
 alterparam code={DEFAULT_CODE}
@@ -76,14 +77,15 @@ def trim_step(files):
 def main():
     env = spice.environment()
     folder = Path(env["dir"])
-    for stale in ("trim_code.txt", "trim_code.cir"):
+    for stale in ("trim_code.txt", "trim_code.cir", "trim_point.txt"):
         (folder / stale).unlink(missing_ok=True)
     spice.run(deck(env), folder, "conversion",
-              outputs=["trim_code.txt", "end_trimmed.txt", "end_default.txt"])
+              outputs=["trim_code.txt", "trim_point.txt", "end_trimmed.txt", "end_default.txt"])
     code = int((folder / "trim_code.txt").read_text())
     low, high = trim.READ_CODES
     for c in (low, high):
         print(f"read_gain_c{c}_db = {trim.gain_db(if_amplitude(folder / f'read_{c}.txt'), INCIDENT_V):.4f}")
+    print(f"trim_point_gain_db = {trim.gain_db(if_amplitude(folder / 'trim_point.txt'), INCIDENT_V):.4f}")
     print(f"gain_db = {trim.gain_db(if_amplitude(folder / 'end_trimmed.txt'), INCIDENT_V):.4f}")
     print(f"gain_untrimmed_db = {trim.gain_db(if_amplitude(folder / 'end_default.txt'), INCIDENT_V):.4f}")
     print(f"trim_code = {code}")

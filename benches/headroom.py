@@ -15,27 +15,21 @@ DUT_NETS = "rf_in rf_ls lo_p lo_n if_p if_n iref trim0 trim1 trim2 trim3 vdd 0".
 
 
 def find_devices(env):
-    cells = netlist.read([env["netlist"]])
+    """The macro's devices from its own level and the netlist that signoff gives."""
+    cells = netlist.read(spice.macro_netlists(env))
     devices = netlist.flatten(cells, "pitmix", "xdut", DUT_NETS)
-    tail = "xdut.xcore.tail"
-    found = {
-        "m1": netlist.mosfets(devices, tail, "rf_ls"),
-        "m2": netlist.mosfets(devices, "if_p", tail),
-        "m3": netlist.mosfets(devices, "if_n", tail),
-    }
-    for name, fingers in found.items():
-        if not fingers:
-            raise spice.SimulationError(f"no {name} finger found by its nets in {env['netlist']}")
+    try:
+        _, found = netlist.find_stack(devices, "rf_ls", "if_p", "if_n")
+    except ValueError as error:
+        raise spice.SimulationError(f"{env['netlist']}: {error}") from None
     return devices, found
 
 
 def trim_switches(devices):
-    """The load's shunt switches: n-channel devices whose body sits on the output common mode."""
-    switches = [d for d in devices if d.model == "sky130_fd_pr__nfet_01v8" and d.nets[3] != "0"
-                and d.path.startswith("xdut.xcore.xload.")]
-    if not switches:
-        raise spice.SimulationError("no trim switch found in the load")
-    return switches
+    try:
+        return netlist.trim_switches(devices, "0")
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from None
 
 
 def vector(data, name):

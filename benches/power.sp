@@ -1,4 +1,6 @@
 pitmix supply power with the LO and the RF tone running
+.include spice/pitmix.spice
+.include spice/wires.spice
 .include benches/fixture.spice
 .option num_threads=1
 .param code=7 rf_amp=6.32456m rf_ac=0 lo_amp=0.4

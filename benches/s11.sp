@@ -1,4 +1,6 @@
 pitmix input match with the LO held at its crossing bias
+.include spice/pitmix.spice
+.include spice/wires.spice
 .include benches/fixture.spice
 .option num_threads=1
 .param code=7 rf_amp=0 rf_ac=1 lo_amp=0

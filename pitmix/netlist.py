@@ -111,3 +111,45 @@ def mosfets(devices, drain, source, model="sky130_fd_pr__nfet_01v8"):
 
 def gate_nets(devices):
     return sorted({device.nets[1] for device in devices})
+
+
+NFET = KIT_PREFIX + "nfet_01v8"
+
+
+def _other(device, net):
+    d, _, s, _ = device.nets
+    return s if d == net else d
+
+
+def find_stack(devices, rf_ls, if_p, if_n):
+    """TAIL and every finger of M1, M2 and M3, found by their connections.
+
+    M2 and M3 are the n-channel devices with a drain on IF_P or IF_N whose other
+    side is one common net, TAIL; M1 runs from TAIL to RF_LS.
+    """
+    switches = [d for d in devices if d.model == NFET and len(d.nets) == 4 and if_p in (d.nets[0], d.nets[2])]
+    tails = {_other(d, if_p) for d in switches}
+    if len(tails) != 1:
+        raise ValueError(f"the devices on {if_p} reach {len(tails)} nets, not one TAIL: {sorted(tails)}")
+    tail = tails.pop()
+    found = {"m1": mosfets(devices, tail, rf_ls), "m2": mosfets(devices, if_p, tail),
+             "m3": mosfets(devices, if_n, tail)}
+    for name, fingers in found.items():
+        if not fingers:
+            raise ValueError(f"no {name} finger found by its nets")
+    return tail, found
+
+
+def trim_switches(devices, ground):
+    """The load's shunt switches: n-channel devices whose body is not on ground."""
+    found = [d for d in devices if d.model == NFET and len(d.nets) == 4 and d.nets[3] != ground]
+    if not found:
+        raise ValueError("no n-channel device with its body off ground, so no trim switch")
+    return found
+
+
+def single_net(nets, what):
+    nets = set(nets)
+    if len(nets) != 1:
+        raise ValueError(f"{what}: {len(nets)} nets, not one: {sorted(nets)}")
+    return nets.pop()

@@ -18,10 +18,25 @@ def environment():
     return {n[len("SIGNOFF_"):].lower(): os.environ[n] for n in names}
 
 
+# A command bench gets only the drawn core from signoff, so the macro level, the
+# LO routes and the LO buffer's schematic (the netlist make writes, which signoff
+# lists as that cell's schematic) are taken from the project.
+MACRO = [ROOT / "spice/pitmix.spice", ROOT / "spice/wires.spice", ROOT / "build/xschem/pitmix_lobuf.spice"]
+
+
+def macro_netlists(env):
+    missing = [str(path) for path in MACRO if not path.is_file()]
+    if missing:
+        raise SimulationError("missing: " + " ".join(missing))
+    return MACRO + [Path(env["netlist"])]
+
+
 def preamble(env, title):
+    includes = "\n".join(f".include {path}" for path in macro_netlists(env)[:-1])
     return f"""{title}
 .include {env['header']}
 .include {env['netlist']}
+{includes}
 .include {ROOT / 'benches/fixture.spice'}
 .option num_threads=1
 """
