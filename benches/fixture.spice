@@ -1,7 +1,7 @@
 * the macro on its board: 50 ohm RF and LO sources, Lg and Ls with a Q of 10,
 * IREF with its 1 Mohm, TRIM through 1 kohm, 1 pF of next stage on each IF pin
-* the including deck sets code, rf_amp (open-circuit peak), rf_ac and lo_amp,
-* and drives vdd
+* the including deck sets code, rf_amp (open-circuit peak), rf_ac, lo_amp and
+* iref_nominal, and drives vdd
 
 .param f_rf=2.45e9 f_lo=2.43e9 f_if=20e6
 .param lg=8.5n ls=0.9n
@@ -20,7 +20,7 @@ rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 
 * the reference generator runs from vdd, so its output cannot rise above it
-biref 0 iref i=100u*min(1, max(0, (v(vdd) - v(iref)) / 0.2))
+biref 0 iref i=iref_nominal*min(1, max(0, (v(vdd) - v(iref)) / 0.2))
 rref iref 0 1meg
 
 * trim code bits at CMOS levels of the supply

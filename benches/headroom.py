@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -54,10 +55,10 @@ def margins(data, found, times):
     return worst
 
 
-def deck(env, found, switches):
+def deck(env, found, switches, iref):
     nets = sorted({n for fingers in found.values() for f in fingers for n in (f.nets[0], f.nets[1], f.nets[2])})
     saves = [f"v({n})" for n in nets] + [f.probe("vdsat") for fingers in found.values() for f in fingers]
-    text = spice.preamble(env, "pitmix headroom at the LO crossings") + """
+    text = spice.preamble(env, "pitmix headroom at the LO crossings", iref) + """
 .param code=7 rf_amp=0 rf_ac=0 lo_amp=0.4
 vdd vdd 0 {vdd}
 
@@ -121,12 +122,12 @@ def drift(data, found):
     return max(change)
 
 
-def main(budgets=False):
+def main(budgets=False, iref=100e-6):
     env = spice.environment()
     folder = Path(env["dir"])
     devices, found = find_devices(env)
     switches = trim_switches(devices) if budgets else []
-    log = spice.run(deck(env, found, switches), folder, "headroom", outputs=["headroom.txt"])
+    log = spice.run(deck(env, found, switches, iref), folder, "headroom", outputs=["headroom.txt"])
     data = measure.read_wrdata(folder / "headroom.txt")
 
     t, diff, times, slopes = lo_crossings(data, found)
@@ -138,6 +139,8 @@ def main(budgets=False):
     print(f"drift_mv = {settle * 1e3:.3f}")
     for name, value in worst.items():
         print(f"{name}_margin_v = {value:.4f}")
+    common = (vector(data, "v(if_p)") + vector(data, "v(if_n)")) / 2
+    print(f"if_cm_v = {measure.mean(t, common, t[-1] - WINDOW, t[-1]):.4f}")
     print(f"saturated = {int(min(worst.values()) >= MARGIN_V)}")
     if budgets:
         figures = dict(line.split(" = ") for line in log.splitlines() if line.startswith("lo_min_v = "))
@@ -149,10 +152,13 @@ def main(budgets=False):
         print(f"lo_amp_ratio = {amplitude / float(figures['lo_min_v']):.3f}")
         print(f"lo_slope_v_per_ns = {np.min(np.abs(slopes)) * 1e-9:.2f}")
         print(f"tail_margin_v = {worst['m1']:.4f}")
-        common = (vector(data, "v(if_p)") + vector(data, "v(if_n)")) / 2
         print(f"drop_v = {float(env['vdd']) - measure.mean(t, common, t[-1] - WINDOW, t[-1]):.4f}")
         print(f"trim_drive_v = {measure.worst(drives)[0]:.4f}")
 
 
 if __name__ == "__main__":
-    main(budgets="--budgets" in sys.argv[1:])
+    arguments = argparse.ArgumentParser(description="headroom of M1 and the switches at the LO crossings")
+    arguments.add_argument("--budgets", action="store_true", help="also print the budget figures at typical")
+    arguments.add_argument("--iref", type=float, default=100e-6, help="reference current, A")
+    options = arguments.parse_args()
+    main(budgets=options.budgets, iref=options.iref)

@@ -148,8 +148,10 @@ foreach name {IF_P IF_N} {
     rect metal2 $a0 [pin pitmix_pair $name 1] $a1 [expr {$if_y + 1.0}]
     rect metal2 [expr {min($a0, $b0)}] [expr {$if_y - 1.0}] [expr {max($a1, $b1)}] [expr {$if_y + 1.0}]
     rect metal2 $b0 [expr {$if_y - 1.0}] $b1 [pin pitmix_load $name 3]
-    set port_shape($name) [list metal2 [expr {min($a0, $b0)}] [expr {$if_y - 1.0}] [expr {max($a1, $b1)}] [expr {$if_y + 1.0}]]
+    set route($name) [list metal2 [expr {min($a0, $b0)}] [expr {$if_y - 1.0}] [expr {max($a1, $b1)}] [expr {$if_y + 1.0}]]
 }
+set port_shape(IF_P) $route(IF_P)
+set port_shape(IF_N) $route(IF_N)
 
 # signal pins at the core's edges
 rect metal2 0 [pin pitmix_gm RF_IN 1] [pin pitmix_gm RF_IN 2] [pin pitmix_gm RF_IN 3]

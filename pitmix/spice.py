@@ -31,12 +31,13 @@ def macro_netlists(env):
     return MACRO + [Path(env["netlist"])]
 
 
-def preamble(env, title):
+def preamble(env, title, iref=100e-6):
     includes = "\n".join(f".include {path}" for path in macro_netlists(env)[:-1])
     return f"""{title}
 .include {env['header']}
 .include {env['netlist']}
 {includes}
+.param iref_nominal={iref:.6g}
 .include {ROOT / 'benches/fixture.spice'}
 .option num_threads=1
 """
