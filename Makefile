@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CELLS := pitmix_gm pitmix_pair pitmix_load pitmix_bias pitmix_lobuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -68,9 +69,10 @@ check: netlists layout test signoff
 conversion: netlists layout
 	signoff sim signoff/pitmix.toml conversion --corner tt
 
-# the README's figure, from the values of the last whole signoff run
-plots:
+# the README's figures: the gains from the values of the last whole signoff run, and the drawn core
+plots: $(CORE_GDS)
 	$(PYTHON) doc/plots/gain_corners.py build/signoff/pitmix/spec/values.csv doc/gain_corners.png
+	$(PYTHON_EXE) doc/plots/layout.py $(CORE_GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout.png
 
 clean:
 	rm -rf build

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {MSR, MSC, MSD: 8 fingers of the switch finger, the current density of one switch at the LO crossing} 0 -200 0 0 0.2 0.2 {}
+T {MSR, MSC, MSD: 4 fingers of the switch finger, the current density of one switch at the LO crossing} 0 -200 0 0 0.2 0.2 {}
 T {M1R, M1C: one finger of M1, so M1 runs at 22 times IREF with the same Vds} 0 180 0 0 0.2 0.2 {}
 T {RX 2.6 kohm: TAIL near Vdsat of M1 plus 0.15 V at the LO crossing, typical, leaving the rest of the stack to the switches at ss and 85 C} 1200 100 0 0 0.2 0.2 {}
 T {RF 5 kohm with CVG: filters the replica's noise before R_A} 1400 -200 0 0 0.2 0.2 {}
 T {MPD, MPM at L 0.5: 100 uA copy for the VLO branch} 800 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSR L=0.2 W=28.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSR L=0.2 W=28.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VLO}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=TR}
@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 20 90 0 0 {name=l5 lab=TR}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MSC L=0.2 W=28.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MSC L=0.2 W=28.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l9 lab=PD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l10 lab=VLO}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l11 lab=TC}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 920 -70 0 0 {name=l21 lab=VLO}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l22 lab=PD}
 C {devices/lab_pin.sym} 920 -130 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 920 -100 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MSD L=0.2 W=28.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MSD L=0.2 W=28.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 0 {name=l25 lab=VLO}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l26 lab=VLO}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l27 lab=X}

@@ -103,3 +103,51 @@ Second review
      - misses the iip3 row
      - The model must include the output-voltage dependence of M1, the pair and the trim switches, checked by a two-tone transient at 1.62 V, ss and 85 C.
      - iip3 with the model in release 0.3 (listed in signoff/pending)
+
+Review of releases 0.2 and 0.3
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Once the core is drawn, a schematic fault such as C1 a decade low no longer reaches the simulation, because the benches run on the extracted core and a layout with typed sizes still draws the old capacitor.
+     - blocks release 0.2
+     - Every block's layout script reads its device sizes from the netlist that xschem writes, and the fault's build remakes the netlists and the layout.
+     - the c1_decade_low fault of the whole cell, caught by s11 on the extracted core
+   * - P2
+     - A supply and temperature movement of 1.6 dB within each corner, as budgeted, leaves a spread of 2 dB or more across corners, because the trim points of the corners lie a step apart.
+     - misses gain_spread_db
+     - The target is the largest rise of any end above its own corner's trim-point gain plus the largest fall below it, at most 1.5 dB. The conversion bench prints the gain at the trim point.
+     - gain_spread_db and the trim_point_gain_db figure of every conversion run
+   * - P3
+     - With the drawn core listed instead of the macro, the headroom bench finds no macro subcircuit and the trim switches have no hierarchical path, so saturation_yield and five project rows lose their figures.
+     - blocks release 0.2
+     - The four leaf cells stay listed as schematic cells beside the drawn core, the command benches read the macro level themselves, and M1, M2, M3, the trim switches and every probed net are found by their connections.
+     - tests/test_netlist.py (a flat core under the macro level, and each case that must fail), saturation_yield, startup and the project rows on the extracted core
+   * - P4
+     - Adding the two LO buffer chains' noise as independent misses their correlation, so a buffer fix could read 9.7 dB of noise figure where the circuit gives 11.4 dB.
+     - misses noise_figure_dsb while reading as met
+     - The model takes the differential switch-gate voltage's .noise at the crossing bias and divides it by the differential slope.
+     - the model's tests and noise_figure_dsb, which come with the model (listed in signoff/pending)
+   * - P5
+     - Drawing the core after the spread fix made release 0.2 a serial path of several hours.
+     - blocks the release in its time
+     - The blocks were drawn from the netlists while the spread was worked on, so a size change only reruns a script.
+     - the layout scripts under layout/, which redraw from any netlist
+   * - C1
+     - A reference current 10 percent high at ss, 85 C and 1.62 V pulled the IF common mode to 0.60 V on release 0.1, with 0.23 V left across the switches.
+     - costs margin
+     - The load drop moved to the low end of its window and the switches to L 0.2.
+     - the project row saturation_iref_high (ss, 85 C, 1.62 V, IREF 110 uA)
+   * - C2
+     - 150 fF of pad and ESD capacitance at RF_IN moved the match 300 MHz down and left S11 at -7.0 dB at ss with the Lg of the bare pin.
+     - misses the s11 row behind a pad
+     - The pin table gives Lg 6.5 nH behind a pad, 8.5 nH without.
+     - the project row s11_pad at every corner, and the locked s11 row without a pad

@@ -83,23 +83,20 @@ place pitmix_gm xgm $origin 0
 lassign $size(pitmix_gm) gm_w gm_h
 set tail_x [center pitmix_gm TAIL]
 
+# bias beside M1, whose replica finger sits at the bias block's left edge
+place pitmix_bias xbias [expr {$origin + $gm_w + 6.0}] 0
+lassign $size(pitmix_bias) bias_w bias_h
+
 # the pair sits over M1 with the two TAIL stubs on one vertical line, so that TAIL is
-# one straight run of met2 between M1's drains and the pair's common source
-set channel 4.0
+# one straight run of met2 between M1's drains and the pair's common source; it clears
+# the bias block's VDD strap, which runs under its right part
+set pair_y [expr {max($gm_h + 4.0, $bias_h + 2.0)}]
 place pitmix_pair xpair 0 0
 set pair_x [expr {$tail_x - [center pitmix_pair TAIL]}]
 select cell xpair
 delete
-place pitmix_pair xpair $pair_x [expr {$gm_h + $channel}]
+place pitmix_pair xpair $pair_x $pair_y
 lassign $size(pitmix_pair) pair_w pair_h
-set pair_y [expr {$gm_h + $channel}]
-
-# bias beside M1, whose replica finger sits at the bias block's left edge
-place pitmix_bias xbias [expr {$origin + $gm_w + 6.0}] 0
-lassign $size(pitmix_bias) bias_w bias_h
-if {$bias_h + 1.5 > $pair_y} {
-    error "the bias block reaches the pair"
-}
 
 # load over the pair, both centre lines on one vertical
 set if_channel 5.0

@@ -43,7 +43,7 @@ def preamble(env, title, iref=100e-6):
 """
 
 
-def run(deck, folder, name, outputs=(), timeout=1800):
+def run(deck, folder, name, outputs=(), timeout=7200):
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)

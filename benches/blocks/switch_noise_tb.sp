@@ -9,7 +9,7 @@ rd dd d 100
 vg g 0 dc 1.0 ac 1
 is s 0 1.15m
 cs s 0 1
-xm d g s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=432 nf=96 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xm d g s 0 sky130_fd_pr__nfet_01v8 L=0.2 W=345.6 nf=48 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 .control
 op
@@ -24,6 +24,6 @@ let f1 = frequency[10]
 echo "frequency_check_hz = $&f1"
 echo "switch_noise_1mhz_nv = $&nv1"
 echo "switch_noise_10mhz_nv = $&nv10"
-echo "gate_area_um2 = 64.8"
+echo "gate_area_um2 = 69.1"
 .endc
 .end

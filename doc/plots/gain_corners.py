@@ -12,16 +12,20 @@ ROWS = {"conversion_gain": "after trim", "conversion_gain_untrimmed": "default c
 
 def read(path):
     gains = {label: {} for label in ROWS.values()}
+    sources = set()
     with open(path) as table:
         for row, where, value, unit, source in csv.reader(table):
-            if row in ROWS and source == "schematic":
+            if row in ROWS:
                 gains[ROWS[row]][where] = float(value)
+                sources.add(source)
     if not all(gains.values()):
         raise SystemExit(f"{path} holds no conversion gains")
-    return gains
+    if len(sources) != 1:
+        raise SystemExit(f"{path} mixes sources {sorted(sources)}")
+    return gains, sources.pop()
 
 
-def plot(gains, out):
+def plot(gains, source, out):
     points = sorted(gains["after trim"])
     labels = [p.replace(" temp=", "\n").replace(" vdd=", " C\n") + " V" for p in points]
     figure, axes = plt.subplots(figsize=(7, 3.4), dpi=100)
@@ -32,11 +36,11 @@ def plot(gains, out):
     axes.set_ylabel("conversion gain (dB)")
     axes.set_ylim(10, 26)
     axes.legend(fontsize=7)
-    axes.set_title("conversion bench, schematic, signoff run at every corner end", fontsize=8)
+    axes.set_title(f"conversion bench, {source}, signoff run at every corner end", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 
 
 if __name__ == "__main__":
     values = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pitmix/spec/values.csv")
-    plot(read(values), Path(sys.argv[2] if len(sys.argv) > 2 else "doc/gain_corners.png"))
+    plot(*read(values), Path(sys.argv[2] if len(sys.argv) > 2 else "doc/gain_corners.png"))
