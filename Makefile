@@ -18,7 +18,7 @@ CAP ?= nom
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists layout test check signoff conversion plots clean block-%
+.PHONY: all netlists layout test check signoff conversion plots crossings clean block-%
 
 all: netlists layout
 
@@ -53,6 +53,10 @@ block-%: $(BLOCKNETS)
 	  cat $(addprefix $(CURDIR)/,$(BLOCKNETS)) > cells.spice && \
 	  cp $(CURDIR)/benches/blocks/$*.sp run.sp && cp $(CURDIR)/benches/spiceinit .spiceinit && \
 	  ngspice -b run.sp > run.log 2>&1; rc=$$?; grep -E '^[a-z_0-9]+ *= ' run.log; exit $$rc
+
+# the block benches at the crossings of the ranges, recorded in doc/crossings.txt
+crossings: netlists
+	sh benches/blocks/crossings.sh doc/crossings.txt
 
 # unit tests of the measurements, the trim procedure and the netlist reader
 test:
