@@ -59,17 +59,22 @@ F_M1 has a broad minimum near 0.1 to 0.2 pF, but there Lg grows past 15 nH and t
 pitmix_pair
 -----------
 
-Each switch is 96 fingers of 4.5 um at L 0.15 um, 64.8 um2 of gate. The `.noise` run `make block-switch_noise_tb BLOCKCELLS=pitmix_pair` (tt, 27 C, one switch at 1.15 mA with its source grounded for AC) gives a gate-referred density of 4.7 nV per root Hz at 1 MHz and 2.1 nV at 10 MHz. Cc (MIM 8 by 8 um, 0.13 pF) against about 0.49 pF of gate sets the LO amplitude at the gates, 0.46 V differential at tt. Rb (1 kohm) returns each gate to VLO with a time constant near 0.6 ns and adds about 4 nV per root Hz of its own.
+Each switch is 48 fingers of 7.2 um at L 0.2 um, 69 um2 of gate. L 0.2 rather than 0.15 lowers the output conductance that both switches put across the IF during the LO overlap, which set most of the supply movement of the gain (doc/failures/gain_spread_pair_overlap.rst). The `.noise` run `make block-switch_noise_tb BLOCKCELLS=pitmix_pair` (tt, 27 C, one switch at 1.15 mA with its source grounded for AC) gives a gate-referred density of 4.75 nV per root Hz at 1 MHz and 2.17 nV at 10 MHz. Cc (MIM 10.5 by 10.5 um, 0.22 pF) against the gate and its drawn wiring sets the LO amplitude at the gates, 0.48 V differential at 13.5 V/ns on the extracted core at tt (oppoint bench). Rb (1 kohm) returns each gate to VLO and adds about 4 nV per root Hz of its own.
 
 pitmix_load
 -----------
 
-RL is res_high_po 5.73 um wide and 12.1 um long (758 ohm), a 0.91 V drop at 1.2 mA. The trim shunt is built from one unit resistor of 7.45 kohm, so that the shunt conductance is linear in the code with x = 2 G_LSB RL of 0.050. The load bench `make block-load_tb BLOCKCELLS=pitmix_load` reads, at 20 MHz and tt, +2.48 dB at code 0000 and -2.19 dB at 1111 against 0111, and a largest step of 0.40 dB. In the whole cell the pair's output conductance during the LO crossings compresses that range to 3.99 dB between codes 0000 and 1111 (conversion bench, tt).
+RL is res_high_po 5.73 um wide and 11.4 um long (720 ohm), a drop of 0.84 V with the LO running on the schematic and 0.86 V on the extracted core, near the low end of the 0.80 to 0.95 V window so that the switches keep their drain voltage at ss, 85 C and 1.62 V. The trim shunt is built from one unit resistor of 7.45 kohm, so that the shunt conductance is linear in the code with x = 2 G_LSB RL of 0.050. The load bench `make block-load_tb BLOCKCELLS=pitmix_load` reads, at 20 MHz and tt, +2.48 dB at code 0000 and -2.19 dB at 1111 against 0111, and a largest step of 0.40 dB. In the whole cell the pair's output conductance during the LO crossings compresses that range to 3.99 dB between codes 0000 and 1111 (conversion bench, tt).
 
 pitmix_bias
 -----------
 
-A replica stack of one M1 finger under eight switch fingers carries IREF, so M1 runs at 22 times IREF with the Vds that the pair gives it. A second copy feeds a PMOS mirror, which drives a diode-connected switch replica over RX (2.6 kohm) to make VLO, so that TAIL sits near Vdsat of M1 plus 0.15 V at the LO crossing. The start-up transistor MST conducts only in the zero-current state.
+A replica stack of one M1 finger under four switch fingers (the switch's own 7.2 um finger at L 0.2) carries IREF, so M1 runs at 22 times IREF with the Vds that the pair gives it. A second copy feeds a PMOS mirror, which drives a diode-connected switch replica over RX (2.6 kohm) to make VLO, so that TAIL sits near Vdsat of M1 plus 0.15 V at the LO crossing. The start-up transistor MST conducts only in the zero-current state.
+
+Block benches
+-------------
+
+`make crossings` runs the shortest bench of each core block (gm_tb, pair_tb, bias_tb and load_tb under benches/blocks/) at typical and at the crossings of the ranges: ss with high resistors at -20 C, ff with low resistors at 85 C, ss with low resistors at -20 C and ff with high resistors at 85 C, all at 1.62 V. The table it writes, doc/crossings.txt, holds every figure. On the schematic, M1 carries 2.26 to 2.65 mA with 0.17 V or more of margin over Vdsat, the input match stays at -10.9 dB or better without a pad (ss with low capacitors, the worst), both switches keep 0.40 V or more of margin at their DC crossing bias, and the bias reaches its final voltages within 500 ns of the supply ramp at every one of them. The LO buffer's crossings of release 0.1 were not rerun, because the buffer did not change.
 
 pitmix_lobuf
 ------------
