@@ -33,13 +33,13 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # each block's script reads its sizes from the netlist, and starts from an empty folder
-build/layout/%/done: layout/%.tcl layout/netlist.tcl build/xschem/%.spice
+build/layout/%/done: layout/%.tcl layout/netlist.tcl layout/draw.tcl build/xschem/%.spice
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1
 	@test -s build/layout/$*/$*.mag || { echo "magic drew no $*"; exit 1; }
 	@touch $@
 
-$(CORE_GDS): layout/pitmix_core.tcl $(BLOCKS:%=build/layout/%/done)
+$(CORE_GDS): layout/pitmix_core.tcl layout/draw.tcl $(BLOCKS:%=build/layout/%/done)
 	@mkdir -p build/layout/pitmix_core
 	cd build/layout/pitmix_core && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pitmix_core.tcl > magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }

@@ -48,7 +48,7 @@ vdd vdd 0 pwl(0 0 10n 0 60n {{vdd}})
 set wr_singlescale
 set wr_vecnames
 save {vectors}
-tran 20p 1.2u 0 20p
+tran 20p 0.8u 0 20p
 wrdata startup.txt {vectors}
 .endc
 .end

@@ -52,3 +52,15 @@ proc device_param {devices name key} {
     }
     return [dict get $params $key]
 }
+
+# the port list of a cell's .subckt line
+proc netlist_ports {path cell} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        error "$path: no .subckt $cell"
+    }
+    return [regexp -all -inline {[^\s=]+(?=\s|$)} [regsub -all {\S+=\S+} $ports ""]]
+}

@@ -1,3 +1,4 @@
+source ../../../layout/draw.tcl
 set blocks {pitmix_gm pitmix_pair pitmix_load pitmix_bias}
 foreach block $blocks {
     addpath ../$block
@@ -8,15 +9,6 @@ foreach file [glob -nocomplain *.mag pitmix_core.gds] {
 units microns
 load pitmix_core -silent
 cellname delete (UNNAMED)
-
-proc um {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]um
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
 
 proc label_port {name layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
@@ -78,7 +70,16 @@ proc stack {x y side} {
 }
 
 # sizes of the blocks, for the floorplan
-set origin 8.0
+# the left edge keeps the VSS rail's via stacks clear of every block; the pair
+# and the load hang off M1's TAIL, so a narrower transconductor moves them left
+proc offset {block name} {
+    lassign [dict get [ports $block] $name] layer x0 y0 x1 y1
+    return [expr {($x0 + $x1) / 2.0}]
+}
+set pair_left [expr {[offset pitmix_gm TAIL] - [offset pitmix_pair TAIL]}]
+set load_left [expr {$pair_left + ([offset pitmix_pair IF_P] + [offset pitmix_pair IF_N]) / 2.0
+    - ([offset pitmix_load IF_P] + [offset pitmix_load IF_N]) / 2.0}]
+set origin [expr {max(8.0, 8.0 - $pair_left, 8.0 - $load_left)}]
 place pitmix_gm xgm $origin 0
 lassign $size(pitmix_gm) gm_w gm_h
 set tail_x [center pitmix_gm TAIL]

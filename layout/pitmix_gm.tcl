@@ -1,50 +1,13 @@
 source ../../../layout/netlist.tcl
+source ../../../layout/draw.tcl
 set netlist ../../xschem/pitmix_gm.spice
 set devices [netlist_devices $netlist]
-
-# netlist.tcl gives no port list, so the .subckt line is read here
-set handle [open $netlist r]
-if {![regexp -line -nocase {^\.subckt\s+pitmix_gm\s+(.*)$} [read $handle] -> ports]} {
-    error "$netlist: no .subckt pitmix_gm"
-}
-close $handle
+set ports [netlist_ports $netlist pitmix_gm]
 set pins [dict create]
 
 units microns
 load pitmix_gm -silent
 cellname delete (UNNAMED)
-
-# helpers
-
-proc um {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]um
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    global pins
-    dict set pins $name [list $layer $x0 $y0 $x1 $y1]
-}
-
-proc extent {name} {
-    select cell $name
-    return [box values]
-}
-
-proc place {name x y} {
-    select cell $name
-    move to [um $x] [um $y]
-    select clear
-}
-
-proc value {name key} {
-    global devices
-    return [magic::spice2float [device_param $devices $name $key]]
-}
 
 proc multiplier {name} {
     global devices
@@ -52,61 +15,6 @@ proc multiplier {name} {
         return [value $name m]
     }
     return 1
-}
-
-# Magic has no query for the shapes inside a subcell, so the generated cell is
-# written out and its rectangles of one layer are read back, mapped onto the
-# instance as placed (no rotation)
-proc shapes {name layer} {
-    lassign [extent $name] x0 y0 x1 y1
-    set cell [instance list celldef]
-    select clear
-    writeall force $cell
-    set handle [open $cell.mag r]
-    set text [read $handle]
-    close $handle
-    set section ""
-    set found {}
-    set low_x Inf; set low_y Inf; set high_x -Inf; set high_y -Inf
-    foreach line [split $text "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> section]} {
-            continue
-        }
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            continue
-        }
-        if {$section eq "checkpaint"} {
-            continue
-        }
-        set low_x [expr {min($low_x, $a)}]
-        set low_y [expr {min($low_y, $b)}]
-        set high_x [expr {max($high_x, $c)}]
-        set high_y [expr {max($high_y, $d)}]
-        if {$section eq $layer} {
-            lappend found [list $a $b $c $d]
-        }
-    }
-    set scale [expr {($x1 - $x0) / double($high_x - $low_x)}]
-    set placed {}
-    foreach item $found {
-        lassign $item a b c d
-        lappend placed [list \
-            [expr {$x0 + ($a - $low_x) * $scale}] [expr {$y0 + ($b - $low_y) * $scale}] \
-            [expr {$x0 + ($c - $low_x) * $scale}] [expr {$y0 + ($d - $low_y) * $scale}]]
-    }
-    return $placed
-}
-
-proc bounds {rects} {
-    set x0 Inf; set y0 Inf; set x1 -Inf; set y1 -Inf
-    foreach item $rects {
-        lassign $item a b c d
-        set x0 [expr {min($x0, $a)}]
-        set y0 [expr {min($y0, $b)}]
-        set x1 [expr {max($x1, $c)}]
-        set y1 [expr {max($y1, $d)}]
-    }
-    return [list $x0 $y0 $x1 $y1]
 }
 
 # sizes

@@ -9,7 +9,8 @@ def read_wrdata(path):
     """Vectors of an ngspice wrdata file as a dict of name -> array.
 
     The file must be written with wr_singlescale and wr_vecnames set, so the
-    first column is the scale. ngspice writes a complex vector as two columns
+    first column is the scale. A row that repeats the scale value of the next
+    one is dropped. ngspice writes a complex vector as two columns
     of one name (real, then imaginary), and it is returned as one complex array.
     """
     path = Path(path)
@@ -35,6 +36,8 @@ def read_wrdata(path):
         if not all(_is_number(field) for field in fields):
             raise ValueError(f"{path}:{number}: not a finite number in {line.strip()!r}")
         rows.append([float(field) for field in fields])
+    # ngspice can write the last time point twice; the repeat holds the final values
+    rows = [row for row, following in zip(rows, rows[1:] + [None]) if following is None or following[0] != row[0]]
     columns = np.array(rows).T
 
     vectors = {}

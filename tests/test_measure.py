@@ -176,3 +176,15 @@ def test_read_wrdata_garbled(tmp_path, bad):
 def test_read_wrdata_missing(tmp_path):
     with pytest.raises(ValueError):
         read_wrdata(tmp_path / "absent.txt")
+
+
+def test_read_wrdata_repeated_last_point(tmp_path):
+    lines = (CASES / "rc_step_tran.txt").read_text().splitlines()
+    repeated = tmp_path / "repeated.txt"
+    last = lines[-1].split()
+    lines[-2] = " ".join([last[0]] + lines[-2].split()[1:])
+    repeated.write_text("\n".join(lines) + "\n")
+    data = read_wrdata(repeated)
+    assert len(data["time"]) == 10
+    assert data["v(out)"][-1] == pytest.approx(float(last[2]))
+    assert data["time"][-2] < data["time"][-1]
