@@ -6,7 +6,7 @@ S {}
 E {}
 T {MSR, MSC, MSD: 4 fingers of the switch finger, the current density of one switch at the LO crossing} 0 -200 0 0 0.2 0.2 {}
 T {M1R, M1C: one finger of M1, so M1 runs at 22 times IREF with the same Vds} 0 180 0 0 0.2 0.2 {}
-T {RX 2.6 kohm: TAIL near Vdsat of M1 plus 0.15 V at the LO crossing, typical, leaving the rest of the stack to the switches at ss and 85 C} 1200 100 0 0 0.2 0.2 {}
+T {RX 2.2 kohm (L 8.5): TAIL near Vdsat of M1 plus 0.18 V at the LO crossing on the extracted core at typical, which leaves the rest of the stack to the switches at ss, 85 C and 1.62 V} 1200 100 0 0 0.2 0.2 {}
 T {RF 5 kohm with CVG: filters the replica's noise before R_A} 1400 -200 0 0 0.2 0.2 {}
 T {MPD, MPM at L 0.5: 100 uA copy for the VLO branch} 800 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSR L=0.2 W=28.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 920 70 0 0 {name=l25 lab=VLO}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l26 lab=VLO}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l27 lab=X}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1100 100 0 0 {name=RX L=10 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1100 100 0 0 {name=RX L=8.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 70 0 0 {name=l29 lab=X}
 C {devices/lab_pin.sym} 1100 130 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l31 lab=VSS}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {RLP, RLN 720 ohm (5.73 x 11.4 um): 0.84 V of drop with the LO running on the schematic and 0.82 V on the extracted core, the low end of the window, which leaves the switches their drain voltage at ss, 85 C and 1.62 V. Wide for matching and 0.21 mA/um of poly} -100 -200 0 0 0.2 0.2 {}
+T {RLP, RLN 700 ohm (5.73 x 11.0 um): 0.84 V of drop with the LO running on the extracted core, near the low end of the window, which leaves the switches their drain voltage at ss, 85 C and 1.62 V. Wide for matching and 0.21 mA/um of poly} -100 -200 0 0 0.2 0.2 {}
 T {CP, CN 1.1 pF (23.3 um square): with the 1 pF next stage, 0.3 pF of pair drain and 0.3 pF of switch and poly parasitics a node holds 2.7 pF. Trimmed from 1.2 pF to keep 60 MHz at res and cap high, 85 C.} -100 -160 0 0 0.2 0.2 {}
 T {RCP, RCN 60 kohm: common-mode tap for the switch wells. Their fixed shunt (RL/Rcm = 1.3 %) is part of the trim law.} -100 -120 0 0 0.2 0.2 {}
 T {trim unit 7.45 kohm (1.41 x 31.1 um). A side of bit 0 is 2 units in series, bit 1 one unit, bit 2 two in parallel, bit 3 four in parallel, so G(code) = code x 33.4 uS with the switch and 2 G_LSB (RL || Rcm) = 0.050.} -100 300 0 0 0.2 0.2 {}
@@ -22,11 +22,11 @@ C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=TRIM2}
 C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=TRIM3}
 C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 -160 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=RLP L=11.4 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=RLP L=11.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=IF_P}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 200 0 0 0 {name=RLN L=11.4 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 200 0 0 0 {name=RLN L=11.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l5 lab=IF_N}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=VSS}

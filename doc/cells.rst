@@ -64,12 +64,12 @@ Each switch is 48 fingers of 7.2 um at L 0.2 um, 69 um2 of gate. L 0.2 rather th
 pitmix_load
 -----------
 
-RL is res_high_po 5.73 um wide and 11.4 um long (720 ohm), a drop of 0.84 V with the LO running on the schematic and 0.86 V on the extracted core, near the low end of the 0.80 to 0.95 V window so that the switches keep their drain voltage at ss, 85 C and 1.62 V. The trim shunt is built from one unit resistor of 7.45 kohm, so that the shunt conductance is linear in the code with x = 2 G_LSB RL of 0.050. The load bench `make block-load_tb BLOCKCELLS=pitmix_load` reads, at 20 MHz and tt, +2.48 dB at code 0000 and -2.19 dB at 1111 against 0111, and a largest step of 0.40 dB. In the whole cell the pair's output conductance during the LO crossings compresses that range to 3.99 dB between codes 0000 and 1111 (conversion bench, tt).
+RL is res_high_po 5.73 um wide and 11.0 um long (700 ohm), a drop of 0.84 V with the LO running on the extracted core (oppoint bench at tt), near the low end of the 0.80 to 0.95 V window so that the switches keep their drain voltage at ss, 85 C and 1.62 V. The trim shunt is built from one unit resistor of 7.45 kohm, so that the shunt conductance is linear in the code with x = 2 G_LSB RL of 0.050. The load bench `make block-load_tb BLOCKCELLS=pitmix_load` reads, at 20 MHz and tt, +2.48 dB at code 0000 and -2.19 dB at 1111 against 0111, and a largest step of 0.40 dB. In the whole cell the pair's output conductance during the LO crossings compresses that range to 3.99 dB between codes 0000 and 1111 (conversion bench, tt).
 
 pitmix_bias
 -----------
 
-A replica stack of one M1 finger under four switch fingers (the switch's own 7.2 um finger at L 0.2) carries IREF, so M1 runs at 22 times IREF with the Vds that the pair gives it. A second copy feeds a PMOS mirror, which drives a diode-connected switch replica over RX (2.6 kohm) to make VLO, so that TAIL sits near Vdsat of M1 plus 0.15 V at the LO crossing. The start-up transistor MST conducts only in the zero-current state.
+A replica stack of one M1 finger under four switch fingers (the switch's own 7.2 um finger at L 0.2) carries IREF, so M1 runs at 22 times IREF with the Vds that the pair gives it. A second copy feeds a PMOS mirror, which drives a diode-connected switch replica over RX (2.2 kohm) to make VLO, so that TAIL sits near Vdsat of M1 plus 0.18 V at the LO crossing on the extracted core. The start-up transistor MST conducts only in the zero-current state.
 
 Block benches
 -------------
