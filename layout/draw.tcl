@@ -80,3 +80,20 @@ proc bounds {rects} {
     }
     return [list $x0 $y0 $x1 $y1]
 }
+
+# label every port in the netlist's order, then write the cell and its GDS
+proc finish {cell} {
+    global pins ports
+    foreach name $ports {
+        if {![dict exists $pins $name]} {
+            error "port $name is not drawn"
+        }
+        lassign [dict get $pins $name] layer x0 y0 x1 y1
+        box [um $x0] [um $y0] [um $x1] [um $y1]
+        label $name c $layer
+        port make
+    }
+    select clear
+    gds write $cell.gds
+    writeall force
+}

@@ -382,18 +382,5 @@ rect metal2 0 [expr {$y - 0.25}] 0.85 [expr {$y + 0.25}]
 rect metal3 0.35 [expr {$y - 0.25}] [expr {$res_x + 2 * $res_w + 2.0}] [expr {$y + 0.25}]
 pin VG metal2 0 [expr {$y - 0.25}] $margin [expr {$y + 0.25}]
 
-# ports, numbered in the netlist's order
-foreach name $ports {
-    if {![dict exists $pins $name]} {
-        error "port $name is not drawn"
-    }
-    lassign [dict get $pins $name] layer x0 y0 x1 y1
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $layer
-    port make
-}
-
-select clear
-gds write pitmix_bias.gds
-writeall force
+finish pitmix_bias
 quit -noprompt

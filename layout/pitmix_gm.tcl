@@ -233,21 +233,5 @@ rect metal1 [expr {$x0 - 0.03}] 0 [expr {$x1 + 0.03}] [expr {$y0 + 1.0}]
 lassign [lindex [lsort -real -index 1 [shapes XRA psubdiffcont]] 0] x0 y0 x1 y1
 rect metal1 $x0 0 $x1 $y1
 
-# ports, numbered in the netlist's order
-
-foreach name $ports {
-    if {![dict exists $pins $name]} {
-        error "port $name is not drawn"
-    }
-    lassign [dict get $pins $name] layer x0 y0 x1 y1
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $layer
-    port make
-}
-
-# output
-
-select clear
-gds write pitmix_gm.gds
-writeall force
+finish pitmix_gm
 quit -noprompt
