@@ -1,6 +1,6 @@
 # pitmix
 
-pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (sky130A) for the receive path of a low-IF Bluetooth radio. An inductively degenerated transistor M1, with an added gate-source capacitance Cadd that sets its noise match, converts the RF voltage into a current and feeds it straight into a current-commutating switch pair. The pair's drains drive fixed resistor loads with a 4-bit DC-free trim shunt between the outputs, which brings every part to one gain at production test. A CMOS LO buffer drives the pair, and a cascoded replica mirror biases M1 and the pair from a 100 uA reference. Lg and Ls are off-chip inductors with a Q of 10.
+pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (sky130A) for the receive path of a low-IF Bluetooth radio. An inductively degenerated transistor M1, with an added gate-source capacitance Cadd that sets its noise match, converts the RF voltage into a current and feeds it straight into a current-commutating switch pair. The pair's drains drive fixed resistor loads with a 4-bit DC-free trim shunt between the outputs, which brings every part to one gain at production test. A CMOS LO buffer drives the pair, and a cascoded replica mirror biases M1 and the pair from a 100 uA reference. Lg and Ls are off-chip inductors with a Q of 10. The core (transconductor, pair, load and bias) is drawn, 197.7 by 184.9 um, and the LO buffer is still a schematic.
 
 ```
  50 ohm  Lg (Q 10)                                                  VDD
@@ -16,38 +16,67 @@ pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (
 
 ## Results
 
-Release 0.1: every block is on kit transistors, resistors and capacitors, simulated from its schematic with estimated wire loads. Nothing is drawn or extracted yet. Every figure below comes from `signoff run signoff/pitmix.toml` on the schematic, at the corners of the locked limits (tt 1.8 V 27 C; ss with high resistors and capacitors; ff with low ones; conversion rows at 1.62 and 1.98 V and at -20 and 85 C of each). The noise figure and IIP3 rows need the model, which is not built yet.
+Release 0.2: the core (transconductor, switch pair, load with its trim array and bias mirror) is drawn, clean in DRC and LVS, and every row of the whole cell runs on its extracted netlist (capacitance only), with the LO buffer still a schematic with estimated LO routes. Every figure below comes from `.ci/run` on a clean clone (`signoff run signoff/pitmix.toml` and `signoff run signoff/pitmix_core.toml`, whole), at the corners of the locked limits (tt 1.8 V 27 C; ss with high resistors and capacitors; ff with low ones; the conversion rows at 1.62 and 1.98 V and at -20 and 85 C of each). Source "extracted" means the drawn core's extraction with the schematic LO buffer; signoff prints the deck benches (s11, s11_pad, power) as on the schematic because the LO buffer in them is one. The noise figure and IIP3 rows need the model, which is not built yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| conversion_gain_typical | at least 12 dB | 23.0 dB (code 1001) | tt | schematic |
-| conversion_gain | at least 12 dB | 21.4 dB lowest | ff, 85 C, 1.62 V | schematic |
-| conversion_gain_highest (stretch) | at most 26 dB | 24.1 dB | ff, -20 C, 1.98 V | schematic |
-| gain_spread_db | at most 2 dB | 2.70 dB, not met | all corners | schematic |
-| conversion_gain_untrimmed (reported) | | 20.9 to 24.7 dB | all corners | schematic |
-| s11 | at most -8 dB | -13.2 dB worst | ff | schematic |
-| saturation_yield | at least 0.9 | 0.967 | ss, 85 C, 1.62 V, 30 samples | schematic |
-| power | at most 14 mW | 10.1 mW | tt | schematic |
-| startup | at most 1000 ns | 456 ns worst | ss | schematic |
+| conversion_gain_typical | at least 12 dB | 23.11 dB (code 1000) | tt | extracted |
+| conversion_gain | at least 12 dB | 21.84 dB lowest | ff, 85 C, 1.62 V | extracted |
+| conversion_gain_highest (stretch) | at most 26 dB | 23.92 dB | ff, -20 C, 1.98 V | extracted |
+| gain_spread_db | at most 2 dB | 2.08 dB, not met (three recorded attempts) | all corners | extracted |
+| conversion_gain_untrimmed (reported) | | 21.30 to 24.25 dB | all corners | extracted |
+| s11 | at most -8 dB | -11.51 dB worst | ss | extracted |
+| saturation_yield | at least 0.9 | 1.0 | ss, 1.62 V, -20 and 85 C, 30 samples each | extracted |
+| power | at most 14 mW | 11.62 mW | tt | extracted |
+| startup | at most 1000 ns | 525 ns worst | ss | extracted |
 | noise_figure_dsb | at most 10 dB | not built | | model |
 | iip3 | at least -12 dBm | not built | | model |
 | model_agreement | at most 1 dB | not built | | model |
+| s11_core (drawn core alone) | at most -8 dB | -11.45 dB worst | ss | extracted |
 
-The project's own rows for the plan's budgets, from the oppoint bench of the same run at tt (schematic): load drop 0.90 V with the LO running (0.80 to 0.95 V), trim switch gate drive 0.81 V (at least 0.65 V), TAIL margin over Vdsat of M1 0.19 V (at least 0.10 V), LO amplitude at the switch gates 2.8 times V_LO,min of eq. 3.20 (at least 1.5), crossing slope 17.5 V/ns (at least 10 V/ns).
+The gain at each corner's trim point (1.8 V, 27 C, the chosen code) is 23.11 dB at tt (code 1000), 23.11 dB at ss (1001) and 23.10 dB at ff (0101). The largest rise of any end above its own trim point is 0.82 dB and the largest fall 1.26 dB, both at ff, where M1's gm falls with temperature at a fixed current (doc/failures/gain_spread_extracted.rst).
+
+The project's own rows, from the same run:
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| s11_pad (150 fF at RF_IN, Lg 6.5 nH) | at most -8 dB | -9.84 dB worst | ff | extracted |
+| saturation_iref_high (IREF 110 uA) | saturated | yes, margins M1 0.168 V, switches 0.184 V | ss, 85 C, 1.62 V | extracted |
+| load_drop | 0.80 to 0.95 V | 0.838 V | tt | extracted |
+| trim_gate_drive | at least 0.65 V | 0.739 V | tt | extracted |
+| tail_margin | at least 0.10 V | 0.183 V | tt | extracted |
+| lo_amplitude | at least 1.5 V_LO,min | 2.98 | tt | extracted |
+| lo_slope | at least 10 V/ns | 13.45 V/ns | tt | extracted |
+
+In the saturation_yield run the sample with the smallest margin keeps 0.128 V on M1 and 0.353 and 0.351 V on the switches at -20 C, and 0.118 V on M1 and 0.313 and 0.308 V on the switches at 85 C. The core is 197.7 by 184.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
+
+The whole of `.ci/run` took 2316 s on 8 cores, over the 30 minute aim. The extraction gives one device a finger, and the conversion, start-up and headroom benches spend most of that time.
 
 ![Conversion gain at every corner end](doc/gain_corners.png)
 
-The figure shows the conversion gain after trim and at the default code at each supply and temperature end of every corner. It is generated by `make plots` (doc/plots/gain_corners.py) from the values of the same signoff run, on the schematic.
+The figure shows the conversion gain after trim and at the default code at each supply and temperature end of every corner, from the values of the same signoff run (`make plots`, doc/plots/gain_corners.py), on the extracted core.
 
 Everything not met or not built is listed in `signoff/pending` with its reason, and CI prints that list.
 
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| RF_IN | input | RF from the 50 ohm source through Lg. Lg is 8.5 nH for the bare pin and 6.5 nH behind 150 fF of pad and ESD capacitance, with Ls 0.9 nH, both with a Q of 10. DC is blocked inside by C1. |
+| RF_LS | inout | source of M1, to VSS through Ls. Carries the core current. |
+| LO_P, LO_N | input | antiphase LO sines, 2.43 GHz, each through 50 ohm, 0.4 V peak open-circuit |
+| IF_P, IF_N | output | differential IF into 1 pF from each pin to VSS |
+| IREF | input | 100 uA into the pin, zero temperature coefficient, within 10 percent |
+| TRIM3..TRIM0 | input | static load code at CMOS levels of VDD; 0111 before trim |
+| VDD, VSS | supply | 1.62 to 1.98 V, -20 to 85 C |
+
 ## Running it
 
-The main job, the typical conversion after trim (trim readings at codes 0000 and 1111, the trim procedure, then the trimmed and default codes at each supply and temperature end of tt):
+The main job, the typical conversion after trim on the extracted core (trim readings at codes 0000 and 1111, the trim procedure, the trim point, then the trimmed and default codes at each supply and temperature end of tt):
 
     make conversion
 
-The tests, which build the netlists, run the unit tests and `signoff run` on every configuration in `signoff/`:
+The tests, which build the netlists and the layout, run the unit tests and `signoff run` on every configuration in `signoff/`:
 
     make check
 
@@ -55,22 +84,23 @@ The tests, which build the netlists, run the unit tests and `signoff run` on eve
 
 ## What it needs
 
-ngspice, xschem, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), GNU make, and Python 3 with numpy, scipy, scikit-rf, pytest and matplotlib.
+ngspice, xschem, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), GNU make, and Python 3 with numpy, scipy, scikit-rf, pytest and matplotlib; the layout plot uses the Python that carries KLayout's module (`$PYTHON_EXE`).
 
-The sign-off is the `signoff` command, which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
+The sign-off is the `signoff` command, which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`. `signoff/pitmix.toml` judges the whole cell on the extracted core, and `signoff/pitmix_core.toml` judges the drawn core alone (DRC, LVS, extraction, s11_core and the layout fault).
 
 ## Layout of the sources
 
 | Path | Contents |
 |---|---|
 | `cells/` | the leaf cells as xschem schematics: pitmix_gm, pitmix_pair, pitmix_load, pitmix_bias, pitmix_lobuf |
-| `spice/` | the hand-written levels pitmix_core and pitmix, and the estimated wire loads |
+| `spice/` | the hand-written levels pitmix_core and pitmix, and the estimated LO routes |
+| `layout/` | the Magic scripts of the four core blocks and of the core, which read their sizes from the netlists |
 | `benches/` | the ngspice benches and their command drivers, the board fixture, and block benches under `benches/blocks/` |
 | `pitmix/` | the trim procedure, the measurements and the netlist reader |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
-| `doc/` | the design review table and the design failure notes |
+| `signoff/` | the locked limits, the two configurations and the pending list |
+| `doc/` | the cells, the drawn core, the design review table, the crossings and the design failure notes |
 | `tests/` | unit tests, their cases and the planted faults |
 
 ## Block benches
 
-`make block-NAME BLOCKCELLS="cells" PROCESS=ss RES=low CAP=low TEMP=-20 VDD=1.62` runs `benches/blocks/NAME.sp` on one block at one corner outside signoff, for the crossings that signoff does not run (for example `make block-load_tb BLOCKCELLS=pitmix_load`).
+`make block-NAME BLOCKCELLS="cells" PROCESS=ss RES=low CAP=low TEMP=-20 VDD=1.62` runs `benches/blocks/NAME.sp` on one block at one corner outside signoff (for example `make block-load_tb BLOCKCELLS=pitmix_load`). `make crossings` runs the shortest bench of every core block at the crossings of the ranges and writes doc/crossings.txt.
