@@ -9,6 +9,10 @@ import matplotlib.pyplot as plt
 
 ROWS = {"conversion_gain": "after trim", "conversion_gain_untrimmed": "default code 0111"}
 
+# signoff marks the figures of the project's own commands as taken on the configured
+# netlists, which for these benches are the extracted core and the LO buffer's schematic
+SOURCES = {"configured": "extracted core, schematic LO buffer", "schematic": "schematic"}
+
 
 def read(path):
     gains = {label: {} for label in ROWS.values()}
@@ -20,9 +24,9 @@ def read(path):
                 sources.add(source)
     if not all(gains.values()):
         raise SystemExit(f"{path} holds no conversion gains")
-    if len(sources) != 1:
-        raise SystemExit(f"{path} mixes sources {sorted(sources)}")
-    return gains, sources.pop()
+    if len(sources) != 1 or not sources <= SOURCES.keys():
+        raise SystemExit(f"{path} holds sources {sorted(sources)}, not one of {sorted(SOURCES)}")
+    return gains, SOURCES[sources.pop()]
 
 
 def plot(gains, source, out):
