@@ -44,7 +44,7 @@ First review
      - Probing Vdsat by device name fails on the extracted core.
      - blocks release 0.2
      - The headroom bench finds M1, M2 and M3 by their nets, every finger, and fails when none is found.
-     - tests/test_netlist.py (a flat, renumbered netlist); saturation_yield on the extracted core in release 0.2
+     - tests/test_netlist.py (a flat, renumbered netlist, and a flat core under the macro level); saturation_yield on the extracted core (1.0 at both temperatures)
    * - R7
      - Halving M1's fingers moves no row after trim.
      - blocks the fault requirement
