@@ -11,13 +11,11 @@ WINDOW = 5 * T_LO
 MARGIN_V = 0.05
 DRIFT_V = 3e-3
 THETA = 0.9           # 1/V, series resistance and mobility term of eq. 3.20
-DUT_NETS = "rf_in rf_ls lo_p lo_n if_p if_n iref trim0 trim1 trim2 trim3 vdd 0".split()
 
 
 def find_devices(env):
     """The macro's devices from its own level and the netlist that signoff gives."""
-    cells = netlist.read(spice.macro_netlists(env))
-    devices = netlist.flatten(cells, "pitmix", "xdut", DUT_NETS)
+    devices = spice.dut_devices(env)
     try:
         _, found = netlist.find_stack(devices, "rf_ls", "if_p", "if_n")
     except ValueError as error:

@@ -6,7 +6,6 @@ import numpy as np
 from pitmix import measure, netlist, spice
 
 T_LO = 1 / 2.43e9
-DUT_NETS = "rf_in rf_ls lo_p lo_n if_p if_n iref trim0 trim1 trim2 trim3 vdd 0".split()
 BUFFER_OUT = "xdut.lob_p"
 TOLERANCE_V = 10e-3
 AMPLITUDE_SHARE = 0.10
@@ -25,11 +24,9 @@ def envelope(t, v, start):
 
 def probe_nets(env):
     """M1's gate, the two switch gates and TAIL, found by their connections."""
-    cells = netlist.read(spice.macro_netlists(env))
-    devices = netlist.flatten(cells, "pitmix", "xdut", DUT_NETS)
     try:
-        tail, found = netlist.find_stack(devices, "rf_ls", "if_p", "if_n")
-        nets = {name: netlist.single_net([d.nets[1] for d in found[key]], f"gate of {key}")
+        tail, found = netlist.find_stack(spice.dut_devices(env), "rf_ls", "if_p", "if_n")
+        nets = {name: netlist.gate_net(found[key], f"gate of {key}")
                 for name, key in (("gate_m1", "m1"), ("gate_p", "m2"), ("gate_n", "m3"))}
     except ValueError as error:
         raise spice.SimulationError(f"{env['netlist']}: {error}") from None

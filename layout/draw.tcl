@@ -9,6 +9,22 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# the block's devices and ports from its netlist, and an empty cell to draw in; a
+# stale .mag would be loaded and drawn over, so the folder's are deleted first
+proc open_block {cell} {
+    global devices ports pins
+    set netlist ../../xschem/$cell.spice
+    set devices [netlist_devices $netlist]
+    set ports [netlist_ports $netlist $cell]
+    set pins [dict create]
+    foreach file [glob -nocomplain *.mag $cell.gds] {
+        file delete $file
+    }
+    units microns
+    load $cell -silent
+    cellname delete (UNNAMED)
+}
+
 proc pin {name layer x0 y0 x1 y1} {
     global pins
     dict set pins $name [list $layer $x0 $y0 $x1 $y1]
@@ -17,6 +33,12 @@ proc pin {name layer x0 y0 x1 y1} {
 proc extent {name} {
     select cell $name
     return [box values]
+}
+
+# width and height of a placed instance
+proc size {name} {
+    lassign [extent $name] x0 y0 x1 y1
+    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
 proc place {name x y} {

@@ -1,16 +1,6 @@
 source ../../../layout/netlist.tcl
 source ../../../layout/draw.tcl
-set netlist ../../xschem/pitmix_bias.spice
-set devices [netlist_devices $netlist]
-set ports [netlist_ports $netlist pitmix_bias]
-set pins [dict create]
-
-foreach file [glob -nocomplain *.mag pitmix_bias.gds] {
-    file delete $file
-}
-units microns
-load pitmix_bias -silent
-cellname delete (UNNAMED)
+open_block pitmix_bias
 
 proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -80,14 +70,10 @@ set below {VSS VDD TR TC X VLO IREF VG}
 
 set row_h 0
 foreach name $transistors {
-    lassign [extent $name] a b c d
-    set row_h [expr {max($row_h, $d - $b)}]
+    set row_h [expr {max($row_h, [lindex [size $name] 1])}]
 }
-lassign [extent XRFA] a b c d
-set res_h [expr {$d - $b}]
-set res_w [expr {$c - $a}]
-lassign [extent XRX] a b c d
-set rx_h [expr {$d - $b}]
+lassign [size XRFA] res_w res_h
+lassign [size XRX] rx_w rx_h
 
 set below_top [expr {$margin + 1.0 + max($res_h, $rx_h) + 1.6 + ([llength $below] - 1) * $pitch}]
 set row_y [expr {$below_top + 1.6}]
@@ -108,9 +94,9 @@ foreach net $above {
 # device row, M1's replicas at the left edge beside M1
 set x [expr {$margin + 1.0}]
 foreach name $transistors {
-    lassign [extent $name] a b c d
-    place $name $x [expr {$row_y + ($row_h - ($d - $b)) / 2.0}]
-    set x [expr {$x + ($c - $a) + $gap}]
+    lassign [size $name] w h
+    place $name $x [expr {$row_y + ($row_h - $h) / 2.0}]
+    set x [expr {$x + $w + $gap}]
 }
 set row_end $x
 
@@ -307,9 +293,8 @@ set tracks_end [expr {$x + 0.5}]
 # capacitors to the right, bottom plates down to VSS, top plates by met4 from their tracks
 set cap_x [expr {$tracks_end + 3.2}]
 foreach name {XCVG XCVLO} {
-    lassign [extent $name] a b c d
     place $name $cap_x [expr {$margin + 1.0}]
-    set cap_x [expr {$cap_x + ($c - $a) + 3.0}]
+    set cap_x [expr {$cap_x + [lindex [size $name] 0] + 3.0}]
 }
 set width [expr {$cap_x - 2.0 + $margin + 1.0}]
 

@@ -1,13 +1,6 @@
 source ../../../layout/netlist.tcl
 source ../../../layout/draw.tcl
-set netlist ../../xschem/pitmix_gm.spice
-set devices [netlist_devices $netlist]
-set ports [netlist_ports $netlist pitmix_gm]
-set pins [dict create]
-
-units microns
-load pitmix_gm -silent
-cellname delete (UNNAMED)
+open_block pitmix_gm
 
 proc multiplier {name} {
     global devices
@@ -53,18 +46,10 @@ set vss_top 1.0
 set plate_gap 1.5
 set pad_width 1.6
 
-lassign [extent XM1] a b c d
-set m1_w [expr {$c - $a}]
-set m1_h [expr {$d - $b}]
-lassign [extent XC1] a b c d
-set c1_w [expr {$c - $a}]
-set c1_h [expr {$d - $b}]
-lassign [extent XCADD] a b c d
-set cadd_w [expr {$c - $a}]
-set cadd_h [expr {$d - $b}]
-lassign [extent XRA] a b c d
-set ra_w [expr {$c - $a}]
-set ra_h [expr {$d - $b}]
+lassign [size XM1] m1_w m1_h
+lassign [size XC1] c1_w c1_h
+lassign [size XCADD] cadd_w cadd_h
+lassign [size XRA] ra_w ra_h
 
 set bottom [expr {$vss_top + $margin}]
 set top_gap 1.5

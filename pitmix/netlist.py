@@ -148,8 +148,9 @@ def trim_switches(devices, ground):
     return found
 
 
-def single_net(nets, what):
-    nets = set(nets)
+def gate_net(devices, what):
+    """The one gate net of a transistor's fingers."""
+    nets = gate_nets(devices)
     if len(nets) != 1:
-        raise ValueError(f"{what}: {len(nets)} nets, not one: {sorted(nets)}")
-    return nets.pop()
+        raise ValueError(f"{what}: {len(nets)} nets, not one: {nets}")
+    return nets[0]

@@ -2,6 +2,8 @@ import os
 import subprocess
 from pathlib import Path
 
+from pitmix import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -29,6 +31,15 @@ def macro_netlists(env):
     if missing:
         raise SimulationError("missing: " + " ".join(missing))
     return MACRO + [Path(env["netlist"])]
+
+
+# the fixture's nets on the macro's pins, in the order of its subcircuit
+DUT_NETS = "rf_in rf_ls lo_p lo_n if_p if_n iref trim0 trim1 trim2 trim3 vdd 0".split()
+
+
+def dut_devices(env):
+    """Kit devices of the macro under the fixture's instance xdut."""
+    return netlist.flatten(netlist.read(macro_netlists(env)), "pitmix", "xdut", DUT_NETS)
 
 
 def preamble(env, title, iref=100e-6):

@@ -99,7 +99,7 @@ def test_stack_of_a_flat_core_under_the_macro():
     assert [d.path for d in found["m2"]] == ["xdut.xcore.x2"]
     assert [d.path for d in found["m3"]] == ["xdut.xcore.x3"]
     assert found["m2"][0].probe("vdsat") == "@m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8[vdsat]"
-    assert netlist.single_net([d.nets[1] for d in found["m1"]], "gate") == "xdut.xcore.xgm_g1"
+    assert netlist.gate_net(found["m1"], "gate") == "xdut.xcore.xgm_g1"
 
 
 def test_trim_switch_is_the_nfet_with_its_body_off_ground():
@@ -125,6 +125,12 @@ def test_no_trim_switch_fails():
         netlist.trim_switches(macro_devices(CORE.replace("xload_vcm", "VSS")), "0")
 
 
+def found_split_gate():
+    _, found = netlist.find_stack(macro_devices(CORE.replace("X1 RF_LS xgm_g1", "X1 RF_LS other")),
+                                  "rf_ls", "if_p", "if_n")
+    return found["m1"]
+
+
 def test_split_gate_fails():
     with pytest.raises(ValueError, match="not one"):
-        netlist.single_net(["a", "b"], "gate")
+        netlist.gate_net(found_split_gate(), "gate")
