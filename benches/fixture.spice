@@ -1,10 +1,10 @@
 * the macro on its board: 50 ohm RF and LO sources, Lg and Ls with a Q of 10,
 * IREF with its 1 Mohm, TRIM through 1 kohm, 1 pF of next stage on each IF pin
-* the including deck sets code, rf_amp (open-circuit peak), rf_ac, lo_amp and
-* iref_nominal, and drives vdd
+* the including deck sets code, rf_amp (open-circuit peak), rf_ac, lo_amp,
+* iref_nominal and lg (8.5 nH for the bare pin, 6.5 nH behind a pad), and drives vdd
 
 .param f_rf=2.45e9 f_lo=2.43e9 f_if=20e6
-.param lg=8.5n ls=0.9n
+.param ls=0.9n
 .param r_lg={6.2832*f_rf*lg/10} r_ls={6.2832*f_rf*ls/10}
 
 vrf rf_src 0 dc 0 ac {rf_ac} sin(0 {rf_amp} {f_rf})

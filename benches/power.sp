@@ -3,7 +3,7 @@ pitmix supply power with the LO and the RF tone running
 .include spice/wires.spice
 .include benches/fixture.spice
 .option num_threads=1
-.param code=7 rf_amp=6.32456m rf_ac=0 lo_amp=0.4 iref_nominal=100u
+.param code=7 rf_amp=6.32456m rf_ac=0 lo_amp=0.4 iref_nominal=100u lg=8.5n
 vdd vdd 0 {vdd}
 
 * 40 LO periods after 10 ns of settling

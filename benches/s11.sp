@@ -3,7 +3,7 @@ pitmix input match with the LO held at its crossing bias
 .include spice/wires.spice
 .include benches/fixture.spice
 .option num_threads=1
-.param code=7 rf_amp=0 rf_ac=1 lo_amp=0 iref_nominal=100u
+.param code=7 rf_amp=0 rf_ac=1 lo_amp=0 iref_nominal=100u lg=8.5n
 vdd vdd 0 {vdd}
 
 .control

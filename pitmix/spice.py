@@ -48,7 +48,7 @@ def preamble(env, title, iref=100e-6):
 .include {env['header']}
 .include {env['netlist']}
 {includes}
-.param iref_nominal={iref:.6g}
+.param iref_nominal={iref:.6g} lg=8.5n
 .include {ROOT / 'benches/fixture.spice'}
 .option num_threads=1
 """
