@@ -50,7 +50,7 @@ The project's own rows, from the same run:
 
 In the saturation_yield run the sample with the smallest margin keeps 0.128 V on M1 and 0.353 and 0.351 V on the switches at -20 C, and 0.118 V on M1 and 0.313 and 0.308 V on the switches at 85 C. The core is 197.7 by 184.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
 
-The whole of `.ci/run` took 2316 s on 8 cores, over the 30 minute aim. The extraction gives one device a finger, and the conversion, start-up and headroom benches spend most of that time.
+The whole of `.ci/run` took 2316 s on 8 cores for the run above and 2061 s on a clean clone of the last commit (same figures), over the 30 minute aim. The extraction gives one device a finger, and the conversion, start-up and headroom benches spend most of that time.
 
 ![Conversion gain at every corner end](doc/gain_corners.png)
 
