@@ -8,10 +8,10 @@ T {RLP, RLN 700 ohm (5.73 x 11.0 um): 0.84 V of drop with the LO running on the 
 T {CP, CN 1.1 pF (23.3 um square): with the 1 pF next stage, 0.3 pF of pair drain and 0.3 pF of switch and poly parasitics a node holds 2.7 pF. Trimmed from 1.2 pF to keep 60 MHz at res and cap high, 85 C.} -100 -160 0 0 0.2 0.2 {}
 T {RCP, RCN 60 kohm: common-mode tap for the switch wells. Their fixed shunt (RL/Rcm = 1.3 %) is part of the trim law.} -100 -120 0 0 0.2 0.2 {}
 T {trim unit 7.45 kohm (1.41 x 31.1 um). A side of bit 0 is 2 units in series, bit 1 one unit, bit 2 two in parallel, bit 3 four in parallel, so G(code) = code x 33.4 uS with the switch and 2 G_LSB (RL || Rcm) = 0.050.} -100 300 0 0 0.2 0.2 {}
-T {MS0 20 um (4 x 5 um fingers): 5 um fingers fall in the lowest-Vth bin of nfet_01v8. Ron is 0.5 % of the 30 kohm segment at 0.91 V of gate drive and about 2.7 % at ss, res low and -20 C.} 460 360 0 0 0.2 0.2 {}
-T {MS1 40 um (8 x 5 um): twice MS0 for half the segment} 260 760 0 0 0.2 0.2 {}
-T {MS2 80 um (16 x 5 um): four times MS0} 460 1160 0 0 0.2 0.2 {}
-T {MS3 160 um (32 x 5 um): eight times MS0} 860 1520 0 0 0.2 0.2 {}
+T {MS0 20 um (2 x 10 um fingers): Ron is 0.5 % of the 30 kohm segment at 0.91 V of gate drive and at most about 2.7 % at ss, res low and -20 C. 10 um fingers (the 7 to 100 um bin) give no higher Ron than 5 um ones (145 against 148 ohm at tt, 192 against 212 ohm at ss, -20 C) and half the transistors in the extraction.} 460 360 0 0 0.2 0.2 {}
+T {MS1 40 um (4 x 10 um): twice MS0 for half the segment} 260 760 0 0 0.2 0.2 {}
+T {MS2 80 um (8 x 10 um): four times MS0} 460 1160 0 0 0.2 0.2 {}
+T {MS3 160 um (16 x 10 um): eight times MS0} 860 1520 0 0 0.2 0.2 {}
 T {The bodies of MS0 to MS3 go to VCM. The switches sit in one isolated p-well over deep n-well, which the kit's SPICE models do not have, so the well and its junctions are a layout matter.} -100 1780 0 0 0.2 0.2 {}
 T {gate drivers 1 um pfet and 0.5 um nfet at L 0.15: static loads only. The second inverter puts VDD on the switch gate when TRIMk is 1.} 1900 260 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=IF_P}
@@ -52,7 +52,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 200 400 0 0 {name=RU0_2 L=31.1 model=res_h
 C {devices/lab_pin.sym} 200 370 0 0 {name=l20 lab=SER_P0}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l21 lab=SEG_P0}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MS0 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MS0 L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l23 lab=SEG_P0}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l24 lab=GATE0}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l25 lab=SEG_N0}
@@ -69,7 +69,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 800 0 0 {name=RU1_1 L=31.1 model=res_hig
 C {devices/lab_pin.sym} 0 770 0 0 {name=l33 lab=IF_P}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l34 lab=SEG_P1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l35 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MS1 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MS1 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l36 lab=SEG_P1}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l37 lab=GATE1}
 C {devices/lab_pin.sym} 220 830 0 0 {name=l38 lab=SEG_N1}
@@ -86,7 +86,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 200 1200 0 0 {name=RU2_2 L=31.1 model=res_
 C {devices/lab_pin.sym} 200 1170 0 0 {name=l46 lab=IF_P}
 C {devices/lab_pin.sym} 200 1230 0 0 {name=l47 lab=SEG_P2}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MS2 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MS2 L=0.15 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l49 lab=SEG_P2}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l50 lab=GATE2}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l51 lab=SEG_N2}
@@ -115,7 +115,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 600 1600 0 0 {name=RU3_4 L=31.1 model=res_
 C {devices/lab_pin.sym} 600 1570 0 0 {name=l68 lab=IF_P}
 C {devices/lab_pin.sym} 600 1630 0 0 {name=l69 lab=SEG_P3}
 C {devices/lab_pin.sym} 580 1600 0 0 {name=l70 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MS3 L=0.15 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MS3 L=0.15 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1570 0 0 {name=l71 lab=SEG_P3}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l72 lab=GATE3}
 C {devices/lab_pin.sym} 820 1630 0 0 {name=l73 lab=SEG_N3}

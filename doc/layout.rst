@@ -5,7 +5,7 @@ pitmix_core is drawn by five Magic Tcl scripts under layout/, one a block and on
 
 .. image:: layout.png
 
-The core is 197.7 by 184.9 um. The transconductor sits at the bottom left with the bias block to its right, the switch pair above M1 and the load with its trim array on top. VDD and VSS run to met5 rails at the right and left edges.
+The core is 197.7 by 201.9 um. The transconductor sits at the bottom left with the bias block to its right, the switch pair above M1 and the load with its trim array on top. VDD and VSS run to met5 rails at the right and left edges.
 
 Blocks
 ------
@@ -23,8 +23,8 @@ Blocks
      - 48.8 x 60.3
      - M2 and M3 are cut into units of a few fingers in rows, ABBA and BAAB in turn, so that every row and column holds both switches equally. Two-finger dummies tied to VSS end every row. Cc and Rb are mirror images about the centre line, and the gate and IF tracks swap height from row to row.
    * - pitmix_load
-     - 103.4 x 71.7
-     - The two load resistors sit side by side between dummies. The trim units of the P side and the N side are mirror images about the centre line with dummies at the row ends. The four trim switches share one isolated p-well over deep n-well, tied to the common-mode node VCM, with the n-well ring on VDD.
+     - 102.3 x 88.7
+     - The two load resistors sit side by side between dummies. The trim units of the P side and the N side are mirror images about the centre line with dummies at the row ends. The four trim switches (10 um fingers) share one isolated p-well over deep n-well, tied to the common-mode node VCM, with the n-well ring on VDD.
    * - pitmix_bias
      - 111.0 x 45.9
      - M1's replica fingers (M1's own 5 um finger) stand at the block's left edge beside M1, and the switch replicas (the switch's 7.2 um finger at L 0.2) beside them, nearest the pair. Gates, drains and sources reach met3 tracks above and below the device row.
