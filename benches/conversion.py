@@ -6,7 +6,7 @@ from pitmix import measure, spice, trim
 
 INCIDENT_V = math.sqrt(2 * 50 * 1e-7)      # -40 dBm into 50 ohm, peak
 F_IF = 20e6
-SETTLE = 30e-9
+SETTLE = 10e-9       # 10 to 30 ns of settling move the tone by under 0.01 dB on the extracted core
 PERIODS = 2
 DEFAULT_CODE = 7
 WINDOW_END = SETTLE + PERIODS / F_IF
@@ -33,8 +33,18 @@ wrdata {name} v(if_p) v(if_n)
 """
 
 
+def at_trim_point(env):
+    """True where the corner's end is the trim point itself (1.8 V, 27 C), whose run is not repeated."""
+    return math.isclose(float(env["vdd"]), 1.8) and math.isclose(float(env["temp"]), 27.0)
+
+
 def deck(env):
     low, high = trim.READ_CODES
+    if at_trim_point(env):
+        end_trimmed = "* the corner's end is the trim point: its run stands for the trimmed end\n"
+    else:
+        end_trimmed = f"""alterparam vdd={env['vdd']}
+{transient("end_trimmed.txt", env["temp"])}"""
     return spice.preamble(env, "pitmix conversion gain after trim") + f"""
 .param code={low} rf_amp={2 * INCIDENT_V:.6g} rf_ac=0 lo_amp=0.4
 .temp 27
@@ -56,8 +66,8 @@ shell python3 {Path(__file__).resolve()} trim read_{low}.txt read_{high}.txt
 * the trim point at the chosen code, then the corner's end at that code and at the default code
 source trim_code.cir
 {transient("trim_point.txt")}
+{end_trimmed}
 alterparam vdd={env['vdd']}
-{transient("end_trimmed.txt", env["temp"])}
 alterparam code={DEFAULT_CODE}
 {transient("end_default.txt", env["temp"])}.endc
 .end
@@ -77,19 +87,20 @@ def trim_step(files):
 def main():
     env = spice.environment()
     folder = Path(env["dir"])
-    for stale in ("trim_code.txt", "trim_code.cir", "trim_point.txt"):
+    for stale in ("trim_code.txt", "trim_code.cir", "trim_point.txt", "end_trimmed.txt", "end_default.txt"):
         (folder / stale).unlink(missing_ok=True)
+    end = "trim_point.txt" if at_trim_point(env) else "end_trimmed.txt"
     spice.run(deck(env), folder, "conversion",
-              outputs=["trim_code.txt", "trim_point.txt", "end_trimmed.txt", "end_default.txt"])
+              outputs=sorted({"trim_code.txt", "trim_point.txt", end, "end_default.txt"}))
     code = int((folder / "trim_code.txt").read_text())
     low, high = trim.READ_CODES
     for c in (low, high):
         print(f"read_gain_c{c}_db = {trim.gain_db(if_amplitude(folder / f'read_{c}.txt'), INCIDENT_V):.4f}")
     print(f"trim_point_gain_db = {trim.gain_db(if_amplitude(folder / 'trim_point.txt'), INCIDENT_V):.4f}")
-    print(f"gain_db = {trim.gain_db(if_amplitude(folder / 'end_trimmed.txt'), INCIDENT_V):.4f}")
+    print(f"gain_db = {trim.gain_db(if_amplitude(folder / end), INCIDENT_V):.4f}")
     print(f"gain_untrimmed_db = {trim.gain_db(if_amplitude(folder / 'end_default.txt'), INCIDENT_V):.4f}")
     print(f"trim_code = {code}")
-    print(f"if_cm_v = {common_mode(folder / 'end_trimmed.txt'):.4f}")
+    print(f"if_cm_v = {common_mode(folder / end):.4f}")
 
 
 if __name__ == "__main__":
