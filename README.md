@@ -1,6 +1,6 @@
 # pitmix
 
-pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (sky130A) for the receive path of a low-IF Bluetooth radio. An inductively degenerated transistor M1, with an added gate-source capacitance Cadd that sets its noise match, converts the RF voltage into a current and feeds it straight into a current-commutating switch pair. The pair's drains drive fixed resistor loads with a 4-bit DC-free trim shunt between the outputs, which brings every part to one gain at production test. A CMOS LO buffer drives the pair, and a cascoded replica mirror biases M1 and the pair from a 100 uA reference. Lg and Ls are off-chip inductors with a Q of 10. The core (transconductor, pair, load and bias) is drawn, 197.7 by 184.9 um, and the LO buffer is still a schematic.
+pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (sky130A) for the receive path of a low-IF Bluetooth radio. An inductively degenerated transistor M1, with an added gate-source capacitance Cadd that sets its noise match, converts the RF voltage into a current and feeds it straight into a current-commutating switch pair. The pair's drains drive fixed resistor loads with a 4-bit DC-free trim shunt between the outputs, which brings every part to one gain at production test. A CMOS LO buffer drives the pair, and a cascoded replica mirror biases M1 and the pair from a 100 uA reference. Lg and Ls are off-chip inductors with a Q of 10. The core (transconductor, pair, load and bias) is drawn, 197.7 by 201.9 um, and the LO buffer is still a schematic.
 
 ```
  50 ohm  Lg (Q 10)                                                  VDD
@@ -48,7 +48,7 @@ The project's own rows, from the same run:
 | lo_amplitude | at least 1.5 V_LO,min | 2.98 | tt | extracted |
 | lo_slope | at least 10 V/ns | 13.45 V/ns | tt | extracted |
 
-In the saturation_yield run the sample with the smallest margin keeps 0.128 V on M1 and 0.353 and 0.351 V on the switches at -20 C, and 0.118 V on M1 and 0.313 and 0.308 V on the switches at 85 C. The core is 197.7 by 184.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
+In the saturation_yield run the sample with the smallest margin keeps 0.128 V on M1 and 0.353 and 0.351 V on the switches at -20 C, and 0.118 V on M1 and 0.313 and 0.308 V on the switches at 85 C. The core is 197.7 by 201.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
 
 The whole of `.ci/run` took 2316 s on 8 cores for the run above and 2061 s on a clean clone of the last commit (same figures), over the 30 minute aim. The extraction gives one device a finger, and the conversion, start-up and headroom benches spend most of that time.
 
