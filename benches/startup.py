@@ -40,6 +40,9 @@ def deck(env, nets):
     return spice.preamble(env, "pitmix start-up from a VDD ramp with the LO running") + f"""
 .param code=7 rf_amp=0 rf_ac=0 lo_amp=0.4
 vdd vdd 0 pwl(0 0 10n 0 60n {{vdd}})
+* settling is judged to 10 mV, so reltol 1e-3 serves: against the configuration's 1e-4 it moved
+* the settling times by at most 0.2 ns at tt (268.49 against 268.68 ns) and 2 ns at ss, with 40 % of the time points
+.option reltol=1e-3
 
 .control
 set wr_singlescale

@@ -63,7 +63,7 @@ First review
    * - R10
      - The CI budget was under-counted.
      - costs margin
-     - The conversion transients of a point run in one ngspice process, the trim point's run stands for the trimmed end at 1.8 V and 27 C, the longest benches start first, and the trim switches use 10 um fingers, which takes 30 transistors out of the extraction.
+     - The conversion transients of a point run in one ngspice process, the trim point's run stands for the trimmed end at 1.8 V and 27 C, the start-up deck runs at reltol 1e-3 (its settling times within 2 ns of a 1e-4 run), and the trim switches use 10 um fingers, which takes 30 transistors out of the extraction.
      - the elapsed time that CI prints
 
 Second review
