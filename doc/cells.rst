@@ -64,7 +64,7 @@ Each switch is 48 fingers of 7.2 um at L 0.2 um, 69 um2 of gate. L 0.2 rather th
 pitmix_load
 -----------
 
-RL is res_high_po 5.73 um wide and 11.0 um long (700 ohm), a drop of 0.84 V with the LO running on the extracted core (oppoint bench at tt), near the low end of the 0.80 to 0.95 V window so that the switches keep their drain voltage at ss, 85 C and 1.62 V. The trim shunt is built from one unit resistor of 7.45 kohm, so that the shunt conductance is linear in the code with x = 2 G_LSB RL of 0.050. The load bench `make block-load_tb BLOCKCELLS=pitmix_load` reads, at 20 MHz and tt, +2.48 dB at code 0000 and -2.19 dB at 1111 against 0111, and a largest step of 0.40 dB. In the whole cell the pair's output conductance during the LO crossings compresses that range to 3.99 dB between codes 0000 and 1111 (conversion bench, tt).
+RL is res_high_po 5.73 um wide and 11.0 um long (700 ohm), a drop of 0.84 V with the LO running on the extracted core (oppoint bench at tt), near the low end of the 0.80 to 0.95 V window so that the switches keep their drain voltage at ss, 85 C and 1.62 V. The trim shunt is built from one unit resistor of 7.45 kohm, so that the shunt conductance is linear in the code with x = 2 G_LSB RL of 0.046. The load bench `make block-load_tb BLOCKCELLS=pitmix_load` reads, at 20 MHz and tt, +2.31 dB at code 0000 and -2.07 dB at 1111 against 0111, and a largest step of 0.37 dB. The trim switches are 20, 40, 80 and 160 um in fingers of 10 um. In the whole cell the pair's output conductance during the LO crossings compresses that range to 3.93 dB between codes 0000 and 1111 (conversion bench, tt, extracted).
 
 pitmix_bias
 -----------
@@ -74,7 +74,7 @@ A replica stack of one M1 finger under four switch fingers (the switch's own 7.2
 Block benches
 -------------
 
-`make crossings` runs the shortest bench of each core block (gm_tb, pair_tb, bias_tb and load_tb under benches/blocks/) at typical and at the crossings of the ranges: ss with high resistors at -20 C, ff with low resistors at 85 C, ss with low resistors at -20 C and ff with high resistors at 85 C, all at 1.62 V. The table it writes, doc/crossings.txt, holds every figure. On the schematic, M1 carries 2.26 to 2.65 mA with 0.17 V or more of margin over Vdsat, the input match stays at -10.9 dB or better without a pad (ss with low capacitors, the worst), both switches keep 0.40 V or more of margin at their DC crossing bias, and the bias reaches its final voltages within 500 ns of the supply ramp at every one of them. The LO buffer's crossings of release 0.1 were not rerun, because the buffer did not change.
+`make crossings` runs the shortest bench of each core block (gm_tb, pair_tb, bias_tb and load_tb under benches/blocks/) at typical and at the crossings of the ranges: ss with high resistors at -20 C, ff with low resistors at 85 C, ss with low resistors at -20 C and ff with high resistors at 85 C, all at 1.62 V. The table it writes, doc/crossings.txt, holds every figure. On the schematic, M1 carries 2.38 to 2.81 mA with 0.166 V or more of margin over Vdsat, the input match stays at -10.8 dB or better without a pad (ss with low capacitors, the worst), both switches keep 0.43 V or more of margin at their DC crossing bias, and the bias reaches its final voltages within 500 ns of the supply ramp at every one of them. The LO buffer's crossings of release 0.1 were not rerun, because the buffer did not change.
 
 pitmix_lobuf
 ------------

@@ -1,0 +1,4 @@
+Crossings table older than the cells
+====================================
+
+doc/crossings.txt, which `make crossings` writes outside CI, was committed before the switches went to L 0.2 with their replicas, and before the load went to 700 ohm, and was not made again. It still read 2.30 mA in M1 and 0.62 V of switch margin at tt, against 2.38 mA and 0.65 V on the cells as they were, and doc/cells.rst quoted the old figures. Nothing in CI compares the table with the cells. The table has been made again on the current schematics (with the 10 um trim switch fingers), and the figures in doc/cells.rst now quote it; no block misses a row at any crossing.

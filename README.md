@@ -21,20 +21,20 @@ Release 0.2: the core (transconductor, switch pair, load with its trim array and
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | conversion_gain_typical | at least 12 dB | 23.11 dB (code 1000) | tt | extracted |
-| conversion_gain | at least 12 dB | 21.84 dB lowest | ff, 85 C, 1.62 V | extracted |
+| conversion_gain | at least 12 dB | 21.83 dB lowest | ff, 85 C, 1.62 V | extracted |
 | conversion_gain_highest (stretch) | at most 26 dB | 23.92 dB | ff, -20 C, 1.98 V | extracted |
 | gain_spread_db | at most 2 dB | 2.08 dB, not met (three recorded attempts) | all corners | extracted |
-| conversion_gain_untrimmed (reported) | | 21.30 to 24.25 dB | all corners | extracted |
+| conversion_gain_untrimmed (reported) | | 21.29 to 24.25 dB | all corners | extracted |
 | s11 | at most -8 dB | -11.51 dB worst | ss | extracted |
 | saturation_yield | at least 0.9 | 1.0 | ss, 1.62 V, -20 and 85 C, 30 samples each | extracted |
 | power | at most 14 mW | 11.62 mW | tt | extracted |
-| startup | at most 1000 ns | 525 ns worst | ss | extracted |
+| startup | at most 1000 ns | 526 ns worst | ss | extracted |
 | noise_figure_dsb | at most 10 dB | not built | | model |
 | iip3 | at least -12 dBm | not built | | model |
 | model_agreement | at most 1 dB | not built | | model |
 | s11_core (drawn core alone) | at most -8 dB | -11.45 dB worst | ss | extracted |
 
-The gain at each corner's trim point (1.8 V, 27 C, the chosen code) is 23.11 dB at tt (code 1000), 23.11 dB at ss (1001) and 23.10 dB at ff (0101). The largest rise of any end above its own trim point is 0.82 dB and the largest fall 1.26 dB, both at ff, where M1's gm falls with temperature at a fixed current (doc/failures/gain_spread_extracted.rst).
+The gain at each corner's trim point (1.8 V, 27 C, the chosen code) is 23.11 dB at tt (code 1000), 23.11 dB at ss (1001) and 23.11 dB at ff (0101). The largest rise of any end above its own trim point is 0.81 dB and the largest fall 1.27 dB, both at ff, where M1's gm falls with temperature at a fixed current (doc/failures/gain_spread_extracted.rst).
 
 The project's own rows, from the same run:
 
@@ -46,11 +46,11 @@ The project's own rows, from the same run:
 | trim_gate_drive | at least 0.65 V | 0.739 V | tt | extracted |
 | tail_margin | at least 0.10 V | 0.183 V | tt | extracted |
 | lo_amplitude | at least 1.5 V_LO,min | 2.98 | tt | extracted |
-| lo_slope | at least 10 V/ns | 13.45 V/ns | tt | extracted |
+| lo_slope | at least 10 V/ns | 13.5 V/ns | tt | extracted |
 
-In the saturation_yield run the sample with the smallest margin keeps 0.128 V on M1 and 0.353 and 0.351 V on the switches at -20 C, and 0.118 V on M1 and 0.313 and 0.308 V on the switches at 85 C. The core is 197.7 by 201.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
+In the saturation_yield run the sample with the smallest margin on M1 keeps 0.108 V on M1 and 0.388 and 0.380 V on the switches at -20 C, and 0.097 V on M1 and 0.308 and 0.299 V on the switches at 85 C (the row asks for 0.05 V). The mismatch samples are drawn device by device, so the trim switches' fewer fingers in this release changed the draw: the mean M1 margin of the 30 samples is 0.146 V at 85 C against 0.152 V in the previous run. The core is 197.7 by 201.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
 
-The whole of `.ci/run` took 2316 s on 8 cores for the run above and 2061 s on a clean clone of the last commit (same figures), over the 30 minute aim. The extraction gives one device a finger, and the conversion, start-up and headroom benches spend most of that time.
+The whole of `.ci/run` took 1341 s on 8 cores on a clean clone of the commit before this line was written, the run whose figures are above. The extraction gives one device a finger, and the conversion, start-up and headroom benches spend most of that time (doc/failures/extracted_core_slow.rst).
 
 ![Conversion gain at every corner end](doc/gain_corners.png)
 
