@@ -7,7 +7,7 @@ E {}
 T {RLP, RLN 700 ohm (5.73 x 11.0 um): 0.84 V of drop with the LO running on the extracted core, near the low end of the window, which leaves the switches their drain voltage at ss, 85 C and 1.62 V. Wide for matching and 0.21 mA/um of poly} -100 -200 0 0 0.2 0.2 {}
 T {CP, CN 1.1 pF (23.3 um square): with the 1 pF next stage, 0.3 pF of pair drain and 0.3 pF of switch and poly parasitics a node holds 2.7 pF. Trimmed from 1.2 pF to keep 60 MHz at res and cap high, 85 C.} -100 -160 0 0 0.2 0.2 {}
 T {RCP, RCN 60 kohm: common-mode tap for the switch wells. Their fixed shunt (RL/Rcm = 1.3 %) is part of the trim law.} -100 -120 0 0 0.2 0.2 {}
-T {trim unit 7.45 kohm (1.41 x 31.1 um). A side of bit 0 is 2 units in series, bit 1 one unit, bit 2 two in parallel, bit 3 four in parallel, so G(code) = code x 33.4 uS with the switch and 2 G_LSB (RL || Rcm) = 0.050.} -100 300 0 0 0.2 0.2 {}
+T {trim unit 7.45 kohm (1.41 x 31.1 um). A side of bit 0 is 2 units in series, bit 1 one unit, bit 2 two in parallel, bit 3 four in parallel, so G(code) = code x 33.4 uS with the switch and 2 G_LSB (RL || Rcm) = 0.046 with the 700 ohm load (load bench, tt).} -100 300 0 0 0.2 0.2 {}
 T {MS0 20 um (2 x 10 um fingers): Ron is 0.5 % of the 30 kohm segment at 0.91 V of gate drive and at most about 2.7 % at ss, res low and -20 C. 10 um fingers (the 7 to 100 um bin) give no higher Ron than 5 um ones (145 against 148 ohm at tt, 192 against 212 ohm at ss, -20 C) and half the transistors in the extraction.} 460 360 0 0 0.2 0.2 {}
 T {MS1 40 um (4 x 10 um): twice MS0 for half the segment} 260 760 0 0 0.2 0.2 {}
 T {MS2 80 um (8 x 10 um): four times MS0} 460 1160 0 0 0.2 0.2 {}
