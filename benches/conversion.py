@@ -43,8 +43,7 @@ def deck(env):
     if at_trim_point(env):
         end_trimmed = "* the corner's end is the trim point: its run stands for the trimmed end\n"
     else:
-        end_trimmed = f"""alterparam vdd={env['vdd']}
-{transient("end_trimmed.txt", env["temp"])}"""
+        end_trimmed = transient("end_trimmed.txt", env["temp"])
     return spice.preamble(env, "pitmix conversion gain after trim") + f"""
 .param code={low} rf_amp={2 * INCIDENT_V:.6g} rf_ac=0 lo_amp=0.4
 .temp 27
@@ -66,9 +65,8 @@ shell python3 {Path(__file__).resolve()} trim read_{low}.txt read_{high}.txt
 * the trim point at the chosen code, then the corner's end at that code and at the default code
 source trim_code.cir
 {transient("trim_point.txt")}
-{end_trimmed}
 alterparam vdd={env['vdd']}
-alterparam code={DEFAULT_CODE}
+{end_trimmed}alterparam code={DEFAULT_CODE}
 {transient("end_default.txt", env["temp"])}.endc
 .end
 """
@@ -91,7 +89,7 @@ def main():
         (folder / stale).unlink(missing_ok=True)
     end = "trim_point.txt" if at_trim_point(env) else "end_trimmed.txt"
     spice.run(deck(env), folder, "conversion",
-              outputs=sorted({"trim_code.txt", "trim_point.txt", end, "end_default.txt"}))
+              outputs=["trim_code.txt", "trim_point.txt", end, "end_default.txt"])
     code = int((folder / "trim_code.txt").read_text())
     low, high = trim.READ_CODES
     for c in (low, high):
