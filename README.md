@@ -50,7 +50,7 @@ The project's own rows, from the same run:
 
 In the saturation_yield run the sample with the smallest margin on M1 keeps 0.108 V on M1 and 0.388 and 0.380 V on the switches at -20 C, and 0.097 V on M1 and 0.308 and 0.299 V on the switches at 85 C (the row asks for 0.05 V). The mismatch samples are drawn device by device, so the trim switches' fewer fingers in this release changed the draw: the mean M1 margin of the 30 samples is 0.146 V at 85 C against 0.152 V in the clean-clone run before that change (2061 s), with the same seed. The core is 197.7 by 201.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
 
-The whole of `.ci/run` took 1341 s on 8 cores on a clean clone of the commit before this line was written, the run whose figures are above. The extraction gives one device a finger, and the conversion, start-up and headroom benches spend most of that time (doc/failures/extracted_core_slow.rst).
+The whole of `.ci/run` took 1341 s on 8 cores on a clean clone, the run whose figures are above, and 1382 s on a clean clone after the review mends of the conversion deck, with every figure the same. The extraction gives one device a finger, and the conversion, start-up and headroom benches spend most of that time (doc/failures/extracted_core_slow.rst).
 
 ![Conversion gain at every corner end](doc/gain_corners.png)
 
