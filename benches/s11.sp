@@ -7,9 +7,15 @@ pitmix input match with the LO held at its crossing bias
 vdd vdd 0 {vdd}
 
 .control
+set wr_singlescale
+set wr_vecnames
 ac lin 81 2.40e9 2.48e9
 let s11 = db(2*v(rf_a)-1)
 meas ac s11_worst max s11
 echo "s11_db = $&s11_worst"
+* the whole sweep, for the datasheet's plot
+ac lin 121 2.2e9 2.7e9
+let s11 = db(2*v(rf_a)-1)
+wrdata s11_sweep.txt s11
 .endc
 .end

@@ -121,13 +121,14 @@ def lobuf():
     sheet.text(-480, 40, "CIN 10x10 um, 0.2 pF: large against the first gate, so 0.38 V of the 0.4 V "
                "drive reaches it", 34)
     sheet.text(-480, 330, "N chain: same sizes and reasons as the P chain, no coupling between the two", 40)
-    reasons = ["1 unit: 1.7 um2 of gate. A second unit lowers the 1 MHz noise by about 11 percent "
-               "for 0.2 mW more",
-               "1 unit: light load on the first stage",
-               "3 units: fanout 3 from stage 2, 1.7 into stage 4",
+    reasons = ["3 units: 5.1 um2 of gate. Against 1 unit the model's DSB noise figure at ss, -20 C and "
+               "1.62 V falls from 13.6 to 6.9 dB (buffer term 18.9 to 0.75) for 1.0 mW more",
+               "3 units: fanout 1 into stage 3, so its edge stays sharp at ss, where a slow edge here "
+               "turned the first stage's flicker into switching jitter",
+               "3 units: fanout 1.7 into stage 4",
                "5 units: edge into Cc, keeps 10 V/ns at the switch gates at ss, 85 C, 1.62 V"]
     stages = [0, 300, 600, 900]
-    units = [1, 1, 3, 5]
+    units = [3, 3, 3, 5]
     for stage, reason in zip(stages, reasons):
         sheet.text(stage - 60, 180, reason, 45)
 

@@ -40,20 +40,13 @@ vtail tail vss 0.30
 .control
 set num_threads=1
 
-* bias time constant and first stage area
+* feedback resistance; the first stage is several unit instances, which ngspice's
+* device probes cannot name, so its gate area is given in the schematic
 op
-let rbias = @r.xdut.xrfbp.rhead[resistance] + @r.xdut.xrfbp.rbody[resistance]
-let cin = @c.xdut.xcinp.c1[capacitance]
-* cgg is the intrinsic gate capacitance only, a few fF short of the true input against 0.2 pF of cin
-let cgate = @m.xdut.xmn1p.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xmp1p.msky130_fd_pr__pfet_01v8[cgg]
-let bias_tau_ns = rbias*(cin + cgate)*1e9
-let nmos_area = @m.xdut.xmn1p.msky130_fd_pr__nfet_01v8[w]*@m.xdut.xmn1p.msky130_fd_pr__nfet_01v8[l]
-let pmos_area = @m.xdut.xmp1p.msky130_fd_pr__pfet_01v8[w]*@m.xdut.xmp1p.msky130_fd_pr__pfet_01v8[l]
-let first_gate_area_um2 = (nmos_area + pmos_area)*1e12
+let rbias_kohm = (@r.xdut.xrfbp.rhead[resistance] + @r.xdut.xrfbp.rbody[resistance]) / 1000
+print rbias_kohm
 let trip_point_v = v(xdut.in1_p)
 let chain_rest_v = v(lob_p)
-print bias_tau_ns
-print first_gate_area_um2
 print trip_point_v
 print chain_rest_v
 
