@@ -18,7 +18,7 @@ CAP ?= nom
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists layout test check signoff conversion plots crossings clean block-%
+.PHONY: all netlists layout test check signoff conversion tester-trim plots crossings clean block-%
 
 all: netlists layout
 
@@ -73,10 +73,20 @@ check: netlists layout test signoff
 conversion: netlists layout
 	signoff sim signoff/pitmix.toml conversion --corner tt
 
-# the README's figures: the gains from the values of the last whole signoff run, and the drawn core
+# the tester's trim procedure at tt, ss and ff on the extracted core, recorded in doc/sweeps/tester_trim.txt
+tester-trim: netlists layout
+	signoff sim signoff/pitmix.toml power --corner tt --out build/tester/extract
+	env PYTHONPATH=. $(PYTHON) benches/tester.py build/tester/extract/netlists/pitmix_core.spice doc/sweeps/tester_trim.txt --out build/tester/run
+
+# the datasheet's figures from the last whole signoff run, and the drawn core
 plots: $(CORE_GDS)
 	$(PYTHON) doc/plots/gain_corners.py build/signoff/pitmix/spec/values.csv doc/gain_corners.png
+	env PYTHONPATH=. $(PYTHON) doc/plots/s11.py build/signoff/pitmix/spec/s11 doc/s11.png
+	$(PYTHON) doc/plots/model_nf.py build/signoff/pitmix/spec/model doc/model_nf.png
 	$(PYTHON_EXE) doc/plots/layout.py $(CORE_GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout.png
 
 clean:
 	rm -rf build
+
+# the recorded sweeps, outside CI
+include benches/sweeps.mk

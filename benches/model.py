@@ -38,6 +38,10 @@ SAMPLES_PER_PERIOD = 2000
 # sweep half-widths about the operating point
 GATE_SWEEP = 0.05
 PAIR_SWEEP = 1.2
+DRAIN_SWEEP = 0.2
+STAGE_LEVELS = 9
+# the large current of the compression run: M1's RF current at this incident level
+COMPRESSION_DBM = -24
 OUTPUT_SWEEP = 150e-6
 
 R_LG = 2 * math.pi * F_RF * LG / Q_INDUCTOR
@@ -304,6 +308,25 @@ wrdata output_sweep.txt vdiff
 """
 
 
+def compression_deck(setup, tail_rf):
+    """The pair, load and buffer with the LO running, converting an RF current at TAIL.
+
+    Two of these at a small and a large current give the compression of the pair and
+    its output; reltol 1e-5 keeps the simulator's error well below its 0.05 dB.
+    """
+    return _preamble(setup, "pair compression") + cell(7, lo_amp=LO_AMP, tail_rf=tail_rf) + f"""
+.option reltol=1e-5
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vmeterp) i(vmetern)
+tran 10p {SHORT_STOP:.6g} 0 10p
+wrdata compression.txt i(vmeterp) i(vmetern)
+.endc
+.end
+"""
+
+
 def lo_deck(setup, devices, long):
     """The cell with the LO running and no RF: switch conductances, gate waveform, noise transfers."""
     saves = ["v(gp_device)", "v(gn_device)", "v(if_p)", "v(if_n)", "v(tail)", "i(vmeterp)", "i(vmetern)"]
@@ -345,6 +368,71 @@ save {' '.join(saves)}
 dc vsweep -{PAIR_SWEEP} {PAIR_SWEEP} 0.002
 wrdata pair_sweep.txt {' '.join(saves)}
 .endc
+.end
+"""
+
+
+def drain_deck(setup, devices, op, vg, gate_amplitude):
+    """M1 and the pair at the LO peak, the conducting switch's drain swept about the IF common mode."""
+    vlo, vif = op["v_vlo"], (op["v_if_p"] + op["v_if_n"]) / 2
+    return _preamble(setup, "switch current against its drain voltage") + f"""
+vvg vg 0 dc {vg:.6f}
+lls rf_ls ls_b {LS}
+rls ls_b 0 {R_LS:.6g}
+vin rf_in 0 dc 0
+xgm rf_in rf_ls tail vg 0 pitmix_gm
+vgatep gp_device 0 dc {vlo + gate_amplitude / 2:.6f}
+vgaten gn_device 0 dc {vlo - gate_amplitude / 2:.6f}
+vlo vlo 0 dc {vlo:.6f}
+vlobp lob_p 0 dc 0.9
+vlobn lob_n 0 dc 0.9
+vdrainp if_p 0 dc {vif:.6f}
+vdrainn if_n 0 dc {vif:.6f}
+xpair tail lob_p lob_n vlo if_p if_n 0 gp gp_device gn gn_device pitmix_pair_probe
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vdrainp {vif - DRAIN_SWEEP:.6f} {vif + DRAIN_SWEEP:.6f} 0.005
+let drain = -i(vdrainp)
+wrdata drain_swing.txt drain
+.endc
+.end
+"""
+
+
+def stage_deck(setup, devices, op, vg, levels):
+    """M1 under the pair, its gate swept, at several differential switch-gate voltages.
+
+    M1's drain sits on TAIL, whose voltage follows the LO, so its curvature is taken
+    with the real pair above it at each gate level, the IF held at its common mode.
+    """
+    vlo, vif = op["v_vlo"], (op["v_if_p"] + op["v_if_n"]) / 2
+    runs = "".join(f"""alterparam gate_level={level:.6f}
+reset
+dc vvg {vg - GATE_SWEEP:.6f} {vg + GATE_SWEEP:.6f} 0.001
+let drain = -(i(vdrainp) + i(vdrainn))
+wrdata stage_{k}.txt drain
+""" for k, level in enumerate(levels))
+    return _preamble(setup, "M1 under the pair against the gate level") + f"""
+.param gate_level=0
+vvg vg 0 dc {vg:.6f}
+vls rf_ls 0 dc 0
+vin rf_in 0 dc 0
+xgm rf_in rf_ls tail vg 0 pitmix_gm
+vgatep gp_device 0 dc {{{vlo:.6f} + gate_level / 2}}
+vgaten gn_device 0 dc {{{vlo:.6f} - gate_level / 2}}
+vlo vlo 0 dc {vlo:.6f}
+vlobp lob_p 0 dc 0.9
+vlobn lob_n 0 dc 0.9
+vdrainp if_p 0 dc {vif:.6f}
+vdrainn if_n 0 dc {vif:.6f}
+xpair tail lob_p lob_n vlo if_p if_n 0 gp gp_device gn gn_device pitmix_pair_probe
+
+.control
+set wr_singlescale
+set wr_vecnames
+{runs}.endc
 .end
 """
 
@@ -504,6 +592,8 @@ class Blocks:
     lo_min: float
     mean_g: float
     lo: dict
+    wave: np.ndarray
+    split: np.ndarray
 
 
 def blocks(setup, text, devices, long):
@@ -564,7 +654,9 @@ def blocks(setup, text, devices, long):
                   cgs=-m1["m1_cgs"] + m1["m1_cgso"], gds0=m1["m1_gm"] + m1["m1_gmbs"] + m1["m1_gds"],
                   g_pair=g_pair, g_split=g_split, output_conductance=output_conductance,
                   lo_amplitude=lo_amplitude, lo_slope=lo_slope, lo_min=model.v_lo_min_eq_3_20(i_b, k3),
-                  mean_g=mean_g, lo=data)
+                  mean_g=mean_g, lo=data, wave=wave,
+                  split=(source_p + g["m2", "gds"] - source_n - g["m3", "gds"])
+                  / (source_p + g["m2", "gds"] + source_n + g["m3", "gds"]))
 
 
 @dataclass
@@ -724,10 +816,40 @@ def main():
     gain_oc_noise = gain_oc[at]
 
     # linearity
-    a_m1 = model.iip3_source_amplitude(n, b.device, omega, 2 * math.pi * TONE_SPACING)
+    levels = np.linspace(0, 1.05 * float(np.max(np.abs(b.wave))), STAGE_LEVELS)
+    run(setup, stage_deck(setup, devices, b.op, b.op["v_vg"], levels), "stage", [],
+        outputs=[f"stage_{k}.txt" for k in range(len(levels))])
+    coefficients = []
+    for k in range(len(levels)):
+        sweep = measure.read_wrdata(setup.folder / f"stage_{k}.txt")
+        coefficients.append(polynomial(sweep["v-sweep"], sweep["drain"], 5, b.op["v_vg"])[1:4])
+    coefficients = np.array(coefficients)
+    at_wave = [np.interp(np.abs(b.wave), levels, coefficients[:, j]) for j in range(3)]
+    stage = model.Nonlinearity(*(model.commutated_coefficient(b.split, g, LO_PERIODS) for g in at_wave))
+    a_m1 = model.iip3_source_amplitude(n, stage, omega, 2 * math.pi * TONE_SPACING)
+    a_m1_alone = model.iip3_source_amplitude(n, b.device, omega, 2 * math.pi * TONE_SPACING)
     i_load = model.output_iip3_current(loads[code].r1, loads[code].r3)
     g_current = open_circuit_gain(b, z_if) / abs(z_if)
-    a_total = model.cascade_iip3(a_m1, g_current, i_load)
+    run(setup, drain_deck(setup, devices, b.op, b.op["v_vg"], b.lo_amplitude), "drain", [],
+        outputs=["drain_swing.txt"])
+    swing = measure.read_wrdata(setup.folder / "drain_swing.txt")
+    vif = (b.op["v_if_p"] + b.op["v_if_n"]) / 2
+    drain = polynomial(swing["v-sweep"], swing["drain"], 5, vif)
+    v_drain = model.drain_iip3_voltage(abs(z_if), drain[1], drain[3])
+    a_drain = v_drain / gain_oc_if
+
+    # the pair and its output, from the compression of its conversion at a large current
+    g_m1 = abs(model.transconductance_eq_2_4(n, b.device.g1, omega))
+    large = g_m1 * 2 * math.sqrt(2 * model.RS * 1e-3 * 10 ** (COMPRESSION_DBM / 10))
+    converted = {}
+    for label, current in (("small", TAIL_RF), ("large", large)):
+        run(setup, compression_deck(setup, current), f"compression_{label}", [], outputs=["compression.txt"])
+        data = measure.read_wrdata(setup.folder / "compression.txt")
+        carried = data["i(vmeterp)"] - data["i(vmetern)"]
+        converted[label] = abs(measure.tone(data["time"], carried, F_IF, SETTLE, IF_PERIODS)) / current
+    compression_db = 20 * math.log10(converted["large"] / converted["small"])
+    a_pair = model.compression_intercept(large, compression_db) / g_m1
+    a_total = 1 / math.sqrt(1 / a_m1 ** 2 + 1 / a_pair ** 2)
 
     print(f"gain_db = {model.db20(model.incident_gain(gain_oc_if)):.4f}")
     print(f"gain_1mhz_db = {model.db20(model.incident_gain(gain_oc_noise)):.4f}")
@@ -750,7 +872,15 @@ def main():
     print(f"buffer_transfer = {h_buffer:.4f}")
     print(f"iip3_dbm = {model.dbm_of_open_circuit_amplitude(a_total):.4f}")
     print(f"iip3_m1_dbm = {model.dbm_of_open_circuit_amplitude(a_m1):.4f}")
+    print(f"iip3_m1_fixed_drain_dbm = {model.dbm_of_open_circuit_amplitude(a_m1_alone):.4f}")
+    print(f"m1_g3_commutated = {stage.g3:.5g}")
+    print(f"m1_g3_fixed_drain = {b.device.g3:.5g}")
     print(f"iip3_load_dbm = {model.dbm_of_open_circuit_amplitude(i_load / g_current):.4f}")
+    print(f"iip3_drain_dbm = {model.dbm_of_open_circuit_amplitude(a_drain):.4f}")
+    print(f"iip3_pair_dbm = {model.dbm_of_open_circuit_amplitude(a_pair):.4f}")
+    print(f"pair_compression_db = {compression_db:.4f}")
+    print(f"drain_a1_ms = {drain[1] * 1e3:.4f}")
+    print(f"drain_a3_ma_per_v3 = {drain[3] * 1e3:.4f}")
     print(f"ct_ff = {n.ct * 1e15:.2f}")
     print(f"cgs_ff = {b.cgs * 1e15:.2f}")
     print(f"m1_gm_ms = {b.device.g1 * 1e3:.3f}")

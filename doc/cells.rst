@@ -79,4 +79,4 @@ Block benches
 pitmix_lobuf
 ------------
 
-Each phase is an AC-coupled chain of four inverters built from one unit (nfet 3.5 um, pfet 8 um, L 0.15 um), 1, 1, 3 and 5 units, with a feedback resistor around the first stage. The block bench `make block-lobuf_tb BLOCKCELLS=pitmix_lobuf` reads, into a stand-in pair with the pair's Cc of 0.13 pF, 0.40 V of differential amplitude at 16.9 V/ns and 5.2 mW for both chains at tt, and 0.35 V at 11.8 V/ns at ss, 85 C and 1.62 V. With the first cut's Cc of 0.1 pF it reached at least 10.3 V/ns at every corner it was run at, and 0.26 to 0.29 V of amplitude at ss and 85 C, which is why Cc was raised.
+Each phase is an AC-coupled chain of four inverters built from one unit (nfet 3.5 um, pfet 8 um, L 0.15 um), 3, 3, 3 and 5 units, with a feedback resistor around the first stage. The first two stages were one unit each until the model showed their flicker noise reaching the IF as switching jitter at ss (doc/failures/lobuf_flicker_jitter_at_ss.rst). The block bench `make block-lobuf_tb BLOCKCELLS=pitmix_lobuf` reads, into a stand-in pair with Cc of 0.13 pF, 0.40 V of differential amplitude at 16.5 V/ns and 6.2 mW for both chains at tt, and 0.39 V at 12.1 V/ns and 5.1 mW at ss, 85 C and 1.62 V.

@@ -264,6 +264,24 @@ class Nonlinearity:
     g3: float
 
 
+def commutated_coefficient(split, coefficient, periods=1):
+    """A coefficient of M1 that moves with the LO, as the commutation weights it.
+
+    The RF current at each time point goes to the IF through the pair's split, so
+    the IF sees the LO-frequency component of split x coefficient; divided by that
+    of the split alone, it is the constant coefficient that gives the same IF.
+    """
+    split = np.asarray(split, dtype=float)
+    coefficient = np.asarray(coefficient, dtype=float)
+    if split.shape != coefficient.shape or split.size < 8 * periods:
+        raise ModelError("the split and the coefficient need equal arrays of at least 8 points a period")
+    phase = np.exp(-2j * np.pi * periods * np.arange(split.size) / split.size)
+    weight = np.mean(split * phase)
+    if abs(weight) == 0:
+        raise ModelError("the split has no LO-frequency component")
+    return float(np.real(np.mean(split * coefficient * phase) / weight))
+
+
 def volterra_kernels(network, device, w1, w2, w3):
     """Drain current kernels I1(w1) and I3(w1, w2, w3) of the degenerated stage.
 
@@ -305,6 +323,34 @@ def output_iip3_current(r1, r3):
     if r3 == 0:
         return math.inf
     return math.sqrt(4 / 3 * abs(r1 / r3))
+
+
+def drain_iip3_voltage(r_side, a1, a3, duty=0.5):
+    """Differential IF amplitude at the intercept set by the switches' drain voltage.
+
+    The conducting switch's current moves with its drain voltage as a1 v + a3 v^3
+    (M1's output conductance through TAIL, and the switch near the edge of
+    saturation). Each side's switch conducts for duty of the LO period, so in the
+    IF band a side carries duty times that, and v = -R (i + duty (a1 v + a3 v^3)).
+    """
+    _positive("r_side", r_side)
+    c3 = r_side * duty * a3 / (1 + r_side * duty * a1)
+    if c3 == 0:
+        return math.inf
+    return 2 * math.sqrt(4 / (3 * abs(c3)))
+
+
+def compression_intercept(amplitude, gain_change_db):
+    """Third-order intercept amplitude from the gain change of one tone of this amplitude.
+
+    With y = c1 x + c3 x^3 one tone of amplitude A sees c1 (1 + 3 c3 A^2 / (4 c1)),
+    about 8.69 x 3 c3 A^2 / (4 c1) dB, and the intercept is A_IP3^2 = 4/3 |c1/c3|.
+    """
+    _positive("amplitude", amplitude)
+    _finite("gain_change_db", gain_change_db)
+    if gain_change_db == 0:
+        return math.inf
+    return amplitude * math.sqrt(20 / math.log(10) / abs(gain_change_db))
 
 
 def cascade_iip3(first, gain_to_second, second):

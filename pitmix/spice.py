@@ -54,7 +54,7 @@ def preamble(env, title, iref=100e-6):
 """
 
 
-def run(deck, folder, name, outputs=(), timeout=7200):
+def run(deck, folder, name, outputs=(), timeout=None):
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)

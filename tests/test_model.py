@@ -232,3 +232,21 @@ def test_probe_variants_cut_the_gates():
 def test_probe_variants_need_both_switches():
     with pytest.raises(bench.BenchError):
         bench.probe_variants(PAIR.replace("XM3 IF_N GN TAIL", "XM3 IF_N GN VSS"))
+
+
+def test_intercept_from_the_compression_of_a_cubic():
+    c1, c3, amplitude = 1.0, -0.05, 0.2
+    t = np.arange(4000) / 4000
+    x = amplitude * np.cos(2 * np.pi * t)
+    y = c1 * x + c3 * x ** 3
+    fundamental = 2 * abs(np.mean(y * np.exp(-2j * np.pi * t)))
+    change = 20 * math.log10(fundamental / amplitude)
+    intercept = model.compression_intercept(amplitude, change)
+    assert intercept == pytest.approx(math.sqrt(4 / 3 * abs(c1 / c3)), rel=0.01)
+
+
+def test_compression_with_a_garbled_change_fails():
+    with pytest.raises(model.ModelError):
+        model.compression_intercept(0.1, float("nan"))
+    with pytest.raises(model.ModelError):
+        model.compression_intercept(0.0, -0.1)

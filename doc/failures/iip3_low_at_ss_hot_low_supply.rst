@@ -1,0 +1,8 @@
+IIP3 below the planned -6 dBm at ss, 85 C and 1.62 V
+====================================================
+
+The two-tone sweep (`make sweep-twotone`, doc/sweeps/twotone.txt, extracted core with the schematic LO buffer) reads an IIP3 of -4.8 dBm at typical (code 8) and -10.4 dBm at ss with high resistors and capacitors, 85 C and 1.62 V (code 9), both at -30 dBm a tone. The specification's -12 dBm is met at both, but the slow end misses the plan's -6 dBm by 4.4 dB. At -24 dBm a tone the slow end reads -11.6 dBm, 0.4 dB above the specification's limit.
+
+The table points at the headroom of the stack rather than at the third-order coefficient of M1 alone. At typical the larger product rises 3.02 dB a dB between the two levels, and the gain at -30 dBm a tone is 0.1 dB below the 23.11 dB that the conversion bench reads at -40 dBm. At the slow end the product rises 3.26 dB a dB, so terms above the third order are already present at -30 dBm, and the gain has fallen by 0.26 dB at -30 dBm and 1.23 dB at -24 dBm against the 21.95 dB of the crossings table at -40 dBm (which ran on the current buffer). The IF common mode sits at 0.68 V there against 0.96 V at typical, and it falls a further 22 mV from -30 to -24 dBm, which is what a stack that leaves saturation on the signal peaks does. No margin probe was run with the two tones, so this is not confirmed.
+
+These four runs read the LO buffer netlist as it was before its first stages grew to 3 units (fingerprint 85bd57e2 in the table), and they have not been repeated on the current buffer. Nothing in the design was changed for this note.
