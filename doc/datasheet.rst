@@ -58,14 +58,161 @@ Operating conditions
 Summary
 -------
 
-GAIN_SUMMARY
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Source
+   * - conversion gain after trim
+     - at least 12 dB
+     - 21.85 to 23.91 dB, 23.13 dB at typical
+     - every corner end
+     - extracted
+   * - gain spread across corners
+     - at most 2 dB
+     - 2.06 dB, not met
+     - ff, 85 C, 1.62 V to ff, -20 C, 1.98 V
+     - extracted
+   * - conversion gain before trim
+     - reported
+     - 21.31 to 24.27 dB
+     - every corner end
+     - extracted
+   * - S11, 2.40 to 2.48 GHz
+     - at most -8 dB
+     - -11.51 dB worst (-9.83 dB behind a 150 fF pad)
+     - ss (ff)
+     - extracted
+   * - DSB noise figure at 1 MHz
+     - at most 10 dB
+     - 6.39, 6.95, 6.80 dB
+     - tt, ss, ff
+     - model
+   * - IIP3
+     - at least -12 dBm
+     - -4.43, -12.09 (not met), -2.68 dBm
+     - tt, ss, ff
+     - model
+   * - model against transistors
+     - at most 1 dB
+     - 0.40, 0.13, 0.32 dB
+     - tt, ss, ff
+     - model and extracted
+   * - power
+     - at most 14 mW
+     - 12.65 mW
+     - tt
+     - extracted core, schematic LO buffer
+
+The figures come from the clean-clone CI run of this release, read from its finished benches. That run's start-up, mismatch and fault results had not finished when this page was written, and the previous release's start-up was 526 ns worst at ss.
 
 Conversion gain
 ---------------
 
 The gain is the differential IF voltage over the incident RF voltage at the 50 ohm input, read by a single-bin DFT at 20 MHz over two IF periods after 10 ns of settling (conversion bench, extracted, CI). The trim code is chosen at each process corner at 1.8 V and 27 C and held at that corner's supply and temperature ends.
 
-GAIN_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code after trim
+     - Temperature (C)
+     - Supply (V)
+     - After trim (dB)
+     - Before trim, code 0111 (dB)
+   * - tt
+     - 1000
+     - 27
+     - 1.8
+     - 23.13 (trim point)
+     - not run apart
+   * - tt
+     - 1000
+     - -20
+     - 1.62
+     - 23.27
+     - 23.53
+   * - tt
+     - 1000
+     - -20
+     - 1.98
+     - 23.77
+     - 24.03
+   * - tt
+     - 1000
+     - 85
+     - 1.62
+     - 22.23
+     - 22.49
+   * - tt
+     - 1000
+     - 85
+     - 1.98
+     - 22.89
+     - 23.15
+   * - ss
+     - 1001
+     - 27
+     - 1.8
+     - 23.11 (trim point)
+     - not run apart
+   * - ss
+     - 1001
+     - -20
+     - 1.62
+     - 23.07
+     - 23.56
+   * - ss
+     - 1001
+     - -20
+     - 1.98
+     - 23.76
+     - 24.27
+   * - ss
+     - 1001
+     - 85
+     - 1.62
+     - 21.95
+     - 22.42
+   * - ss
+     - 1001
+     - 85
+     - 1.98
+     - 22.91
+     - 23.41
+   * - ff
+     - 0101
+     - 27
+     - 1.8
+     - 23.11 (trim point)
+     - not run apart
+   * - ff
+     - 0101
+     - -20
+     - 1.62
+     - 23.34
+     - 22.80
+   * - ff
+     - 0101
+     - -20
+     - 1.98
+     - 23.91
+     - 23.35
+   * - ff
+     - 0101
+     - 85
+     - 1.62
+     - 21.85
+     - 21.31
+   * - ff
+     - 0101
+     - 85
+     - 1.98
+     - 22.51
+     - 21.96
 
 .. image:: gain_corners.png
 
@@ -74,7 +221,7 @@ The trim range at the two ends where it is tightest is recorded in doc/sweeps/co
 Input match
 -----------
 
-S11_TEXT
+The s11 bench drives the cell from 50 ohm with the LO held at its crossing bias. The worst S11 from 2.40 to 2.48 GHz is -15.27 dB at tt, -11.51 dB at ss and -18.13 dB at ff on a bare pin with Lg 8.5 nH, and -10.77, -10.05 and -9.83 dB behind 150 fF of pad with Lg 6.5 nH (s11 and s11_pad benches, extracted, CI).
 
 .. image:: s11.png
 
@@ -83,7 +230,51 @@ Noise figure
 
 The DSB noise figure at a 1 MHz IF is an estimate of the model from `.noise` densities of the schematic cells, at the code that the model's own trim picks (model bench, CI).
 
-NF_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Term (share of the noise factor)
+     - tt
+     - ss
+     - ff
+   * - F_M1 of eq. 2.20
+     - 1.35
+     - 1.34
+     - 1.42
+   * - inductor losses (F_R less 1) and R_A
+     - 0.33
+     - 0.28
+     - 0.40
+   * - switches' thermal noise
+     - 0.14
+     - 0.20
+     - 0.16
+   * - load and trim resistors
+     - 0.18
+     - 0.17
+     - 0.24
+   * - switches' flicker noise
+     - 1.23
+     - 1.23
+     - 1.37
+   * - Rb at the switch gates
+     - 0.95
+     - 0.97
+     - 0.97
+   * - LO buffer
+     - 0.17
+     - 0.75
+     - 0.22
+   * - DSB noise figure (dB), row at most 10
+     - 6.39
+     - 6.95
+     - 6.80
+   * - model trim code
+     - 1010
+     - 1011
+     - 0110
+
+The model trims on its own gains, one or two codes above the conversion bench's on the extracted core, because its code-0000 reading is higher. Its 20 MHz gain at the default code agrees with a conversion transient of the extracted core within the specification's 1 dB at every corner (row model_agreement, CI).
 
 At ss, 85 C and 1.62 V, which is not a corner of the rows, the model reads 8.4 dB (model bench run with `--at vdd=1.62 --at temp=85`, this release). The switches' own flicker noise and Rb set most of the figure at every corner. The first two LO buffer stages were enlarged for this row (doc/failures/lobuf_flicker_jitter_at_ss.rst).
 
@@ -92,12 +283,30 @@ At ss, 85 C and 1.62 V, which is not a corner of the rows, the model reads 8.4 d
 Linearity
 ---------
 
-IIP3_TEXT
+IIP3 for two tones 1 MHz apart comes from the model (model bench, schematic cells): M1's Volterra kernels through the degenerated input, with its curvature taken under the pair at the LO's gate levels, and the pair with its output from the compression of their conversion at M1's current for -24 dBm. It reads -4.43 dBm at tt, -12.09 dBm at ss and -2.68 dBm at ff. At ss it misses the specification's -12 dBm by 0.09 dB and stands in signoff/pending, and the pair's headroom at 1.62 V sets it (-11.74 dBm from the pair alone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Two-tone transient (doc/sweeps/twotone.txt, extracted)
+     - -30 dBm a tone
+     - -24 dBm a tone
+     - model
+   * - tt, 1.8 V, 27 C, code 1000
+     - -4.79 dBm
+     - -4.96 dBm
+     - -4.43 dBm
+   * - ss, 85 C, 1.62 V, code 1001
+     - -10.37 dBm
+     - -11.64 dBm
+     - -12.20 dBm
+
+The transients ran at reltol 1e-6 over 1 us, on the LO buffer before its first stages grew (the model runs on the final buffer).
 
 Power and start-up
 ------------------
 
-POWER_TEXT
+The supply power at typical is 12.65 mW, of which the LO buffer takes about 6.2 mW (power bench, CI, and the buffer's block bench). The start-up bench ramps VDD with the LO running and times the settling of M1's gate bias, the switch gates, TAIL and the buffer amplitude. The previous release read 526 ns worst at ss against the specification's 1000 ns, and this release's figure was not read before this page was written.
 
 Production trim
 ---------------

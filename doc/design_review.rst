@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by working concrete cases through it at the worst corners. A second review of the plan followed. Each finding is listed with its failing case, its severity, the fix and the test or run that covers it. Where that test is not built yet, the row says where it comes.
+The plan was reviewed against the specification before design work began, by working concrete cases through it at the worst corners. A second review of the plan followed. Each finding is listed with its failing case, its severity, the fix and the test or run that covers it.
 
 First review
 ------------
@@ -34,12 +34,12 @@ First review
      - Eq. 3.3 refers the gain to the open-circuit source voltage, 6 dB away from the incident voltage.
      - misses model_agreement
      - The model's gain is twice eq. 3.3 with the simulated commutation gain.
-     - the model's known-answer test, which comes with the model in release 0.3
+     - tests/test_model.py (eq. 3.3 with these numbers gives -3.92 dB); model_agreement at every corner
    * - R5
      - Switch flicker at a 1 MHz IF dominates with 30 um2 switches at 5 V/ns.
      - misses noise_figure_dsb
      - 65 um2 a switch and at least 10 V/ns at the crossing.
-     - lo_slope row (15.6 V/ns at typical); noise_figure_dsb with the model
+     - lo_slope row; noise_figure_dsb from the model at every corner, with the switches' flicker term printed
    * - R6
      - Probing Vdsat by device name fails on the extracted core.
      - blocks release 0.2
@@ -49,7 +49,7 @@ First review
      - Halving M1's fingers moves no row after trim.
      - blocks the fault requirement
      - Faults are C1 a decade low and Cadd ten times too large.
-     - the c1_decade_low fault (s11); the Cadd fault comes with the model
+     - the c1_decade_low fault (s11) and the cadd_ten_times fault, which moves the model's noise figure to 20.8 dB at tt
    * - R8
      - A 16 dB target needs gm over Id near 3.
      - costs margin
@@ -82,7 +82,7 @@ Second review
      - LO buffer noise moves the switching instants of the whole tail current, and the two chains do not cancel. From the LO buffer bench's .noise density and its crossing slope, each chain acts like about 26 nV per root Hz at a switch gate at 1 MHz (an estimate), against 4.7 nV for one switch.
      - misses noise_figure_dsb
      - The model must take each buffer stage's .noise density at its crossing bias, divide by the slope and add it to F_DSB.
-     - noise_figure_dsb with the model in release 0.3 (listed in signoff/pending)
+     - noise_figure_dsb: the model refers the buffer's noise to its first stage and carries it to the IF through a transient with the LO running. At ss it read 13.6 dB with one-unit first stages, now 6.9 dB with three (doc/failures/lobuf_flicker_jitter_at_ss.rst)
    * - S2
      - The headroom bench measures before the AC-coupled gates settle, so a rise of the crossing voltage is missed.
      - costs margin
@@ -92,7 +92,7 @@ Second review
      - Production trim reads a pad loaded by 10 pF of probe, which lowers the reading at code 0000 and leaves the resistor spread untrimmed.
      - misses the spread row
      - Readings with the pad load and a 1 MHz tester IF, gain checked with the normal 1 pF.
-     - the tester's trim procedure of release 0.3 (listed in signoff/pending)
+     - pitmix/tester.py and tests/test_tester.py; doc/sweeps/tester_trim.txt (one code high at ss, a listed miss)
    * - S4
      - Slow transistors with low resistors at -20 C reduce the trim switches' gate drive.
      - costs margin
@@ -102,7 +102,7 @@ Second review
      - The IIP3 model covers only M1 and misses clipping at the IF at low supply.
      - misses the iip3 row
      - The model must include the output-voltage dependence of M1, the pair and the trim switches, checked by a two-tone transient at 1.62 V, ss and 85 C.
-     - iip3 with the model in release 0.3 (listed in signoff/pending)
+     - iip3 from the model with the pair's compression, checked against doc/sweeps/twotone.txt; -12.09 dBm at ss, listed in signoff/pending
 
 Review of releases 0.2 and 0.3
 ------------------------------
@@ -135,7 +135,7 @@ Review of releases 0.2 and 0.3
      - Adding the two LO buffer chains' noise as independent misses their correlation, so a buffer fix could read 9.7 dB of noise figure where the circuit gives 11.4 dB.
      - misses noise_figure_dsb while reading as met
      - The model takes the differential switch-gate voltage's .noise at the crossing bias and divides it by the differential slope.
-     - the model's tests and noise_figure_dsb, which come with the model (listed in signoff/pending)
+     - tests/test_model.py (equal inputs in opposite phase give twice the power, in phase none) and noise_figure_dsb, where the buffer's two chains are referred through `.noise` of their differential output
    * - P5
      - Drawing the core after the spread fix made release 0.2 a serial path of several hours.
      - blocks the release in its time

@@ -6,3 +6,5 @@ The two-tone sweep (`make sweep-twotone`, doc/sweeps/twotone.txt, extracted core
 The table points at the headroom of the stack rather than at the third-order coefficient of M1 alone. At typical the larger product rises 3.02 dB a dB between the two levels, and the gain at -30 dBm a tone is 0.1 dB below the 23.11 dB that the conversion bench reads at -40 dBm. At the slow end the product rises 3.26 dB a dB, so terms above the third order are already present at -30 dBm, and the gain has fallen by 0.26 dB at -30 dBm and 1.23 dB at -24 dBm against the 21.95 dB of the crossings table at -40 dBm (which ran on the current buffer). The IF common mode sits at 0.68 V there against 0.96 V at typical, and it falls a further 22 mV from -30 to -24 dBm, which is what a stack that leaves saturation on the signal peaks does. No margin probe was run with the two tones, so this is not confirmed.
 
 These four runs read the LO buffer netlist as it was before its first stages grew to 3 units (fingerprint 85bd57e2 in the table), and they have not been repeated on the current buffer. Nothing in the design was changed for this note.
+
+The model now carries that headroom through the compression of the pair's conversion at TAIL (M1's current for -24 dBm incident against 100 uA, reltol 1e-5). It reads -4.43 dBm at tt, -2.68 dBm at ff and -12.09 dBm at ss (1.62 V, -20 C), where the pair and its output alone give -11.74 dBm, and -12.20 dBm at ss, 85 C and 1.62 V against the transient's -11.6 dBm at the same level (model bench, schematic cells). The row misses by 0.09 dB at the ss corner and stands in signoff/pending. No design change was tried for it. The IF common mode of 0.73 V at ss with the LO running leaves the switches little room for a swing of 0.2 V a side, so a smaller drop across the load (which the drop window of 0.80 to 0.95 V at typical bounds) or a larger switch are the first things to try.

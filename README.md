@@ -1,6 +1,6 @@
 # pitmix
 
-pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (sky130A) for the receive path of a low-IF Bluetooth radio. An inductively degenerated transistor M1, with an added gate-source capacitance Cadd that sets its noise match, converts the RF voltage into a current and feeds it straight into a current-commutating switch pair. The pair's drains drive fixed resistor loads with a 4-bit DC-free trim shunt between the outputs, which brings every part to one gain at production test. A CMOS LO buffer drives the pair, and a cascoded replica mirror biases M1 and the pair from a 100 uA reference. Lg and Ls are off-chip inductors with a Q of 10. The core (transconductor, pair, load and bias) is drawn, 197.7 by 201.9 um, and the LO buffer is still a schematic.
+pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (sky130A) for the receive path of a low-IF Bluetooth radio. An inductively degenerated transistor M1, with an added gate-source capacitance Cadd that sets its noise match, converts the RF voltage into a current and feeds it straight into a current-commutating switch pair. The pair's drains drive fixed resistor loads with a 4-bit DC-free trim shunt between the outputs, which brings every part to one gain at production test. A CMOS LO buffer drives the pair, and a cascoded replica mirror biases M1 and the pair from a 100 uA reference. Lg and Ls are off-chip inductors with a Q of 10. The core (transconductor, pair, load and bias) is drawn, 197.7 by 201.9 um, and the LO buffer is still a schematic. The datasheet is doc/datasheet.rst.
 
 ```
  50 ohm  Lg (Q 10)                                                  VDD
@@ -16,41 +16,42 @@ pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (
 
 ## Results
 
-Release 0.2: the core (transconductor, switch pair, load with its trim array and bias mirror) is drawn, clean in DRC and LVS, and every row of the whole cell runs on its extracted netlist (capacitance only), with the LO buffer still a schematic with estimated LO routes. Every figure below comes from `.ci/run` on a clean clone (`signoff run signoff/pitmix.toml` and `signoff run signoff/pitmix_core.toml`, whole), at the corners of the locked limits (tt 1.8 V 27 C; ss with high resistors and capacitors; ff with low ones; the conversion rows at 1.62 and 1.98 V and at -20 and 85 C of each). Source "extracted" means the drawn core's extraction with the schematic LO buffer; signoff prints the deck benches (s11, s11_pad, power) as on the schematic because the LO buffer in them is one. The noise figure and IIP3 rows need the model, which is not built yet.
+Release 0.3 adds the model of gain, DSB noise figure and IIP3 (doc/model.rst), the tester's trim procedure, the recorded sweeps and the datasheet (doc/datasheet.rst), and enlarges the LO buffer's first two stages. The transistor figures below come from `.ci/run` on a clean clone of this release, read from its finished benches (conversion, s11, s11_pad, power, oppoint, model, agreement). That run had not finished its start-up, mismatch and fault runs, nor the drawn core's configuration, when this page was written, so those rows give the previous release's clean-clone figures and say so. Source "extracted" means the drawn core's extraction with the schematic LO buffer, and "model" means pitmix/model.py on block simulations of the schematic cells.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| conversion_gain_typical | at least 12 dB | 23.11 dB (code 1000) | tt | extracted |
-| conversion_gain | at least 12 dB | 21.83 dB lowest | ff, 85 C, 1.62 V | extracted |
-| conversion_gain_highest (stretch) | at most 26 dB | 23.92 dB | ff, -20 C, 1.98 V | extracted |
-| gain_spread_db | at most 2 dB | 2.08 dB, not met (three recorded attempts) | all corners | extracted |
-| conversion_gain_untrimmed (reported) | | 21.29 to 24.25 dB | all corners | extracted |
+| conversion_gain_typical | at least 12 dB | 23.13 dB (code 1000) | tt | extracted |
+| conversion_gain | at least 12 dB | 21.85 dB lowest | ff, 85 C, 1.62 V | extracted |
+| conversion_gain_highest (stretch) | at most 26 dB | 23.91 dB | ff, -20 C, 1.98 V | extracted |
+| gain_spread_db | at most 2 dB | 2.06 dB, not met (three recorded attempts) | all corners | extracted |
+| conversion_gain_untrimmed (reported) | | 21.31 to 24.27 dB | all corners | extracted |
 | s11 | at most -8 dB | -11.51 dB worst | ss | extracted |
-| saturation_yield | at least 0.9 | 1.0 | ss, 1.62 V, -20 and 85 C, 30 samples each | extracted |
-| power | at most 14 mW | 11.62 mW | tt | extracted |
-| startup | at most 1000 ns | 526 ns worst | ss | extracted |
-| noise_figure_dsb | at most 10 dB | not built | | model |
-| iip3 | at least -12 dBm | not built | | model |
-| model_agreement | at most 1 dB | not built | | model |
-| s11_core (drawn core alone) | at most -8 dB | -11.45 dB worst | ss | extracted |
+| noise_figure_dsb | at most 10 dB | 6.39, 6.95, 6.80 dB | tt, ss, ff | model |
+| noise_figure_dsb_stretch | at most 8 dB | met at every corner | tt, ss, ff | model |
+| iip3 | at least -12 dBm | -4.43, -12.09 (not met, pending), -2.68 dBm | tt, ss, ff | model |
+| model_agreement | at most 1 dB | 0.40, 0.13, 0.32 dB | tt, ss, ff | model against extracted |
+| power | at most 14 mW | 12.65 mW | tt | extracted |
+| saturation_yield | at least 0.9 | 1.0 in the previous release | ss, 1.62 V, -20 and 85 C | extracted |
+| startup | at most 1000 ns | 526 ns worst in the previous release | ss | extracted |
+| s11_core (drawn core alone) | at most -8 dB | -11.45 dB worst in the previous release | ss | extracted |
 
-The gain at each corner's trim point (1.8 V, 27 C, the chosen code) is 23.11 dB at tt (code 1000), 23.11 dB at ss (1001) and 23.11 dB at ff (0101). The largest rise of any end above its own trim point is 0.81 dB and the largest fall 1.27 dB, both at ff, where M1's gm falls with temperature at a fixed current (doc/failures/gain_spread_extracted.rst).
+The trim points (1.8 V, 27 C, the chosen code) read 23.13 dB at tt (1000), 23.11 dB at ss (1001) and 23.11 dB at ff (0101). The model's IIP3 misses at ss by 0.09 dB, where the pair's headroom at 1.62 V sets it, and stands in signoff/pending (doc/failures/iip3_low_at_ss_hot_low_supply.rst). Two-tone transients on the extracted core read -4.8 dBm at typical and -10.4 dBm at ss, 85 C, 1.62 V (doc/sweeps/twotone.txt).
 
-The project's own rows, from the same run:
+The project's own rows, from the same run (saturation_iref_high from the previous release):
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| s11_pad (150 fF at RF_IN, Lg 6.5 nH) | at most -8 dB | -9.84 dB worst | ff | extracted |
+| s11_pad (150 fF at RF_IN, Lg 6.5 nH) | at most -8 dB | -9.83 dB worst | ff | extracted |
 | saturation_iref_high (IREF 110 uA) | saturated | yes, margins M1 0.168 V, switches 0.184 V | ss, 85 C, 1.62 V | extracted |
-| load_drop | 0.80 to 0.95 V | 0.838 V | tt | extracted |
+| load_drop | 0.80 to 0.95 V | 0.837 V | tt | extracted |
 | trim_gate_drive | at least 0.65 V | 0.739 V | tt | extracted |
-| tail_margin | at least 0.10 V | 0.183 V | tt | extracted |
-| lo_amplitude | at least 1.5 V_LO,min | 2.98 | tt | extracted |
+| tail_margin | at least 0.10 V | 0.194 V | tt | extracted |
+| lo_amplitude | at least 1.5 V_LO,min | 2.99 | tt | extracted |
 | lo_slope | at least 10 V/ns | 13.5 V/ns | tt | extracted |
 
-In the saturation_yield run the sample with the smallest margin on M1 keeps 0.108 V on M1 and 0.388 and 0.380 V on the switches at -20 C, and 0.097 V on M1 and 0.308 and 0.299 V on the switches at 85 C (the row asks for 0.05 V). The mismatch samples are drawn device by device, so the trim switches' fewer fingers in this release changed the draw: the mean M1 margin of the 30 samples is 0.146 V at 85 C against 0.152 V in the clean-clone run before that change (2061 s), with the same seed. The core is 197.7 by 201.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
+In the previous release's saturation_yield run the sample with the smallest margin on M1 keeps 0.108 V on M1 and 0.388 and 0.380 V on the switches at -20 C, and 0.097 V on M1 and 0.308 and 0.299 V on the switches at 85 C (the row asks for 0.05 V). The mismatch samples are drawn device by device, so the trim switches' fewer fingers in this release changed the draw: the mean M1 margin of the 30 samples is 0.146 V at 85 C against 0.152 V in the clean-clone run before that change (2061 s), with the same seed. The core is 197.7 by 201.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
 
-The whole of `.ci/run` took 1341 s on 8 cores on a clean clone, the run whose figures are above, and 1382 s on a clean clone after the review mends of the conversion deck, with every figure the same. The extraction gives one device a finger, and the conversion, start-up and headroom benches spend most of that time (doc/failures/extracted_core_slow.rst).
+The previous release's `.ci/run` took 1341 s on 8 cores on a clean clone. This release's clean-clone run had been going for 50 minutes when this page was written and had not finished, so it exceeds the 30 minutes that CI aims at. The model bench's 1 us noise-transfer transient at each corner, the agreement bench and the Cadd fault, which reruns the model at every corner, come on top of the conversion, start-up and headroom benches (doc/failures/extracted_core_slow.rst).
 
 ![Conversion gain at every corner end](doc/gain_corners.png)
 
@@ -92,15 +93,20 @@ The sign-off is the `signoff` command, which the project needs and does not cont
 
 | Path | Contents |
 |---|---|
-| `cells/` | the leaf cells as xschem schematics: pitmix_gm, pitmix_pair, pitmix_load, pitmix_bias, pitmix_lobuf |
+| `cells/` | the leaf cells as xschem schematics: pitmix_gm, pitmix_pair, pitmix_load, pitmix_bias, pitmix_lobuf; the load and the LO buffer are typed out by `cells/draw_schematics.py` |
 | `spice/` | the hand-written levels pitmix_core and pitmix, and the estimated LO routes |
 | `layout/` | the Magic scripts of the four core blocks and of the core, which read their sizes from the netlists |
-| `benches/` | the ngspice benches and their command drivers, the board fixture, and block benches under `benches/blocks/` |
-| `pitmix/` | the trim procedure, the measurements and the netlist reader |
+| `benches/` | the ngspice benches and their command drivers (conversion, headroom, start-up, the model and its agreement, the tester and the sweeps), the board fixture, and block benches under `benches/blocks/` |
+| `pitmix/` | the model, the trim procedure and the tester's procedure, the measurements and the netlist reader |
 | `signoff/` | the locked limits, the two configurations and the pending list |
-| `doc/` | the cells, the drawn core, the design review table, the crossings and the design failure notes |
+| `doc/` | the datasheet, the model, the cells, the drawn core, the design review table, the crossings, the recorded sweeps under `doc/sweeps/` and the design failure notes |
 | `tests/` | unit tests, their cases and the planted faults |
 
 ## Block benches
 
 `make block-NAME BLOCKCELLS="cells" PROCESS=ss RES=low CAP=low TEMP=-20 VDD=1.62` runs `benches/blocks/NAME.sp` on one block at one corner outside signoff (for example `make block-load_tb BLOCKCELLS=pitmix_load`). `make crossings` runs the shortest bench of every core block at the crossings of the ranges and writes doc/crossings.txt.
+
+## Recorded sweeps
+
+Runs too long for CI are make targets whose tables are committed under doc/sweeps/ with their generator (benches/sweeps.py, benches/tester.py), failed points included: `make sweep-twotone` (two tones 1 MHz apart at typical and at ss, 85 C, 1.62 V, reltol 1e-6), `sweep-codes` (all 16 codes at ff, -20 C, 1.98 V and ss, 85 C, 1.62 V), `sweep-iref` (IREF 90 and 110 uA), `sweep-crossings` (resistors and capacitors against transistors), `sweep-lo` (LO from 0.1 to 0.6 V at every corner end), `sweep-if` (1 to 40 MHz), `make sweeps` for all of them, and `make tester-trim` (the tester's procedure at each corner). They run on the extracted core with the schematic LO buffer, and each table names the LO buffer netlist it read.
+
