@@ -2,7 +2,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from pitmix import measure, model, spice, trim
+from pitmix import model, spice, trim
 
 HERE = Path(__file__).resolve().parent
 

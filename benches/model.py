@@ -38,11 +38,9 @@ SAMPLES_PER_PERIOD = 2000
 # sweep half-widths about the operating point
 GATE_SWEEP = 0.05
 PAIR_SWEEP = 1.2
-DRAIN_SWEEP = 0.2
 STAGE_LEVELS = 9
 # the large current of the compression run: M1's RF current at this incident level
 COMPRESSION_DBM = -24
-OUTPUT_SWEEP = 150e-6
 
 R_LG = 2 * math.pi * F_RF * LG / Q_INDUCTOR
 R_LS = 2 * math.pi * F_RF * LS / Q_INDUCTOR
@@ -263,16 +261,13 @@ echo "z_c1_im = $&z_c1_im"
 dc vvg {vg - GATE_SWEEP:.6f} {vg + GATE_SWEEP:.6f} 0.001
 let drain = -i(vtl)
 wrdata gate_sweep.txt drain
-dc vtl {vtail - 0.1:.6f} {vtail + 0.1:.6f} 0.005
-let drain = -i(vtl)
-wrdata drain_sweep.txt drain
 .endc
 .end
 """
 
 
 def load_deck(setup, code, side_current):
-    """The load block at a code with its DC current: IF impedance and its curvature."""
+    """The load block at a code with its DC current: IF impedance and noise."""
     return _preamble(setup, f"load block at code {code}") + f""".param code={code}
 vdd vdd 0 {{vdd}}
 {_bits()}cifp if_p 0 1p
@@ -300,9 +295,6 @@ wrdata load_ac.txt z
 noise v(if_p, if_n) idiff {SPECTRUM}
 setplot previous
 wrdata load_noise.txt onoise_spectrum
-dc idiff {-OUTPUT_SWEEP:.6g} {OUTPUT_SWEEP:.6g} {OUTPUT_SWEEP / 30:.6g}
-let vdiff = v(if_p) - v(if_n)
-wrdata output_sweep.txt vdiff
 .endc
 .end
 """
@@ -367,35 +359,6 @@ set wr_vecnames
 save {' '.join(saves)}
 dc vsweep -{PAIR_SWEEP} {PAIR_SWEEP} 0.002
 wrdata pair_sweep.txt {' '.join(saves)}
-.endc
-.end
-"""
-
-
-def drain_deck(setup, devices, op, vg, gate_amplitude):
-    """M1 and the pair at the LO peak, the conducting switch's drain swept about the IF common mode."""
-    vlo, vif = op["v_vlo"], (op["v_if_p"] + op["v_if_n"]) / 2
-    return _preamble(setup, "switch current against its drain voltage") + f"""
-vvg vg 0 dc {vg:.6f}
-lls rf_ls ls_b {LS}
-rls ls_b 0 {R_LS:.6g}
-vin rf_in 0 dc 0
-xgm rf_in rf_ls tail vg 0 pitmix_gm
-vgatep gp_device 0 dc {vlo + gate_amplitude / 2:.6f}
-vgaten gn_device 0 dc {vlo - gate_amplitude / 2:.6f}
-vlo vlo 0 dc {vlo:.6f}
-vlobp lob_p 0 dc 0.9
-vlobn lob_n 0 dc 0.9
-vdrainp if_p 0 dc {vif:.6f}
-vdrainn if_n 0 dc {vif:.6f}
-xpair tail lob_p lob_n vlo if_p if_n 0 gp gp_device gn gn_device pitmix_pair_probe
-
-.control
-set wr_singlescale
-set wr_vecnames
-dc vdrainp {vif - DRAIN_SWEEP:.6f} {vif + DRAIN_SWEEP:.6f} 0.005
-let drain = -i(vdrainp)
-wrdata drain_swing.txt drain
 .endc
 .end
 """
@@ -613,7 +576,7 @@ def blocks(setup, text, devices, long):
     m1 = run(setup, gm_deck(setup, devices, op["v_vg"], mean_tail), "gm",
              ["m1_id", "m1_gm", "m1_gmbs", "m1_gds", "m1_cgs", "m1_cgso", "m1_vdsat", "m1_vgs", "m1_vds",
               "m1_vbs", "y_gate_re", "y_gate_im", "z_c1_re", "z_c1_im"],
-             outputs=["gate_sweep.txt", "drain_sweep.txt"])
+             outputs=["gate_sweep.txt"])
     m1["v_tail"] = mean_tail
     omega = 2 * math.pi * F_RF
     network = model.InputNetwork(rs=model.RS, lg=LG, r_lg=R_LG, c1=-1 / (omega * m1["z_c1_im"]),
@@ -665,8 +628,6 @@ class Load:
     frequency: np.ndarray
     z: np.ndarray
     noise: np.ndarray
-    r1: float
-    r3: float
     cm: float
 
 
@@ -674,17 +635,14 @@ def load(setup, code, side_current):
     name = f"load_{code}"
     folder = setup.folder
     values = run(setup, load_deck(setup, code, side_current), name, ["z_if_re", "z_if_im", "if_cm_v"],
-                 outputs=["output_sweep.txt", "load_ac.txt", "load_noise.txt"])
-    sweep = measure.read_wrdata(folder / "output_sweep.txt")
-    # idiff x into IF_P and out of IF_N is an IF current i_p - i_n of -2x from the switches
-    coefficients = polynomial(-2 * sweep["i-sweep"], -sweep["vdiff"], 5, 0.0)
+                 outputs=["load_ac.txt", "load_noise.txt"])
     ac = measure.read_wrdata(folder / "load_ac.txt")
     noise = measure.read_wrdata(folder / "load_noise.txt")
     if not np.allclose(ac["frequency"].real, noise["frequency"]):
         raise BenchError("the load's AC and noise runs are on different frequencies")
     return Load(z_if=complex(values["z_if_re"], values["z_if_im"]) / 2, frequency=noise["frequency"],
                 z=ac["z"] / 2, noise=noise["onoise_spectrum"] ** 2,
-                r1=coefficients[1], r3=coefficients[3], cm=values["if_cm_v"])
+                cm=values["if_cm_v"])
 
 
 def side_impedance(z_load, output_conductance):
@@ -828,15 +786,6 @@ def main():
     stage = model.Nonlinearity(*(model.commutated_coefficient(b.split, g, LO_PERIODS) for g in at_wave))
     a_m1 = model.iip3_source_amplitude(n, stage, omega, 2 * math.pi * TONE_SPACING)
     a_m1_alone = model.iip3_source_amplitude(n, b.device, omega, 2 * math.pi * TONE_SPACING)
-    i_load = model.output_iip3_current(loads[code].r1, loads[code].r3)
-    g_current = open_circuit_gain(b, z_if) / abs(z_if)
-    run(setup, drain_deck(setup, devices, b.op, b.op["v_vg"], b.lo_amplitude), "drain", [],
-        outputs=["drain_swing.txt"])
-    swing = measure.read_wrdata(setup.folder / "drain_swing.txt")
-    vif = (b.op["v_if_p"] + b.op["v_if_n"]) / 2
-    drain = polynomial(swing["v-sweep"], swing["drain"], 5, vif)
-    v_drain = model.drain_iip3_voltage(abs(z_if), drain[1], drain[3])
-    a_drain = v_drain / gain_oc_if
 
     # the pair and its output, from the compression of its conversion at a large current
     g_m1 = abs(model.transconductance_eq_2_4(n, b.device.g1, omega))
@@ -875,12 +824,8 @@ def main():
     print(f"iip3_m1_fixed_drain_dbm = {model.dbm_of_open_circuit_amplitude(a_m1_alone):.4f}")
     print(f"m1_g3_commutated = {stage.g3:.5g}")
     print(f"m1_g3_fixed_drain = {b.device.g3:.5g}")
-    print(f"iip3_load_dbm = {model.dbm_of_open_circuit_amplitude(i_load / g_current):.4f}")
-    print(f"iip3_drain_dbm = {model.dbm_of_open_circuit_amplitude(a_drain):.4f}")
     print(f"iip3_pair_dbm = {model.dbm_of_open_circuit_amplitude(a_pair):.4f}")
     print(f"pair_compression_db = {compression_db:.4f}")
-    print(f"drain_a1_ms = {drain[1] * 1e3:.4f}")
-    print(f"drain_a3_ma_per_v3 = {drain[3] * 1e3:.4f}")
     print(f"ct_ff = {n.ct * 1e15:.2f}")
     print(f"cgs_ff = {b.cgs * 1e15:.2f}")
     print(f"m1_gm_ms = {b.device.g1 * 1e3:.3f}")

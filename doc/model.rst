@@ -22,7 +22,7 @@ The leaf cells are joined at the top of each deck as in the macro, on the board 
    * - pair swept against its gate voltage
      - the switches' conductances, read on the simulated gate waveform for G(t) of eq. 3.6 and the conductance that a differential IF voltage sees
    * - load block at a code
-     - the IF impedance against frequency, its noise and its curvature
+     - the IF impedance and noise against frequency
    * - device runs and `.noise`
      - gamma of M1 and of a switch, the switch's gate-referred flicker noise, the noise of Rb at the gates and the buffer's noise referred to its first stage
    * - transient with two 1 MHz and 3 MHz sources

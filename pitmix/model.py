@@ -318,28 +318,6 @@ def iip3_source_amplitude(network, device, omega, delta_omega):
     return math.sqrt(4 / 3 * abs(i1 / i3))
 
 
-def output_iip3_current(r1, r3):
-    """IF current amplitude at the load's own intercept, v = r1 i + r3 i^3."""
-    if r3 == 0:
-        return math.inf
-    return math.sqrt(4 / 3 * abs(r1 / r3))
-
-
-def drain_iip3_voltage(r_side, a1, a3, duty=0.5):
-    """Differential IF amplitude at the intercept set by the switches' drain voltage.
-
-    The conducting switch's current moves with its drain voltage as a1 v + a3 v^3
-    (M1's output conductance through TAIL, and the switch near the edge of
-    saturation). Each side's switch conducts for duty of the LO period, so in the
-    IF band a side carries duty times that, and v = -R (i + duty (a1 v + a3 v^3)).
-    """
-    _positive("r_side", r_side)
-    c3 = r_side * duty * a3 / (1 + r_side * duty * a1)
-    if c3 == 0:
-        return math.inf
-    return 2 * math.sqrt(4 / (3 * abs(c3)))
-
-
 def compression_intercept(amplitude, gain_change_db):
     """Third-order intercept amplitude from the gain change of one tone of this amplitude.
 
@@ -351,12 +329,6 @@ def compression_intercept(amplitude, gain_change_db):
     if gain_change_db == 0:
         return math.inf
     return amplitude * math.sqrt(20 / math.log(10) / abs(gain_change_db))
-
-
-def cascade_iip3(first, gain_to_second, second):
-    """Input intercept amplitude of two stages, their third-order terms added in power."""
-    inverse = 1 / first ** 2 + (gain_to_second / second) ** 2
-    return 1 / math.sqrt(inverse)
 
 
 def dbm_of_open_circuit_amplitude(amplitude, rs=RS):

@@ -1,4 +1,3 @@
-import argparse
 import math
 import operator
 import sys

@@ -171,10 +171,6 @@ def test_doubling_g3_lowers_the_intercept_by_3_db():
     assert 20 * math.log10(one / two) == pytest.approx(3.01, abs=0.01)
 
 
-def test_cascade_of_equal_intercepts_loses_3_db():
-    assert model.cascade_iip3(1.0, 1.0, 1.0) == pytest.approx(1 / math.sqrt(2))
-
-
 def test_dbm_of_incident_power():
     incident = math.sqrt(2 * 50 * 1e-3)
     assert model.dbm_of_open_circuit_amplitude(2 * incident) == pytest.approx(0.0, abs=1e-9)
