@@ -23,7 +23,8 @@ def plot(run, out):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
         table = read(run / corner / "corner" / "nf_if.txt")
-        axes.semilogx(table["frequency_hz"] / 1e6, table["nf_dsb_db"], label=corner)
+        keep = table["frequency_hz"] <= 20e6
+        axes.semilogx(table["frequency_hz"][keep] / 1e6, table["nf_dsb_db"][keep], label=corner)
     axes.axhline(10, color="k", linewidth=0.8)
     axes.axhline(8, color="k", linewidth=0.8, linestyle=":")
     axes.axvline(1, color="0.6", linewidth=0.8)

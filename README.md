@@ -16,7 +16,7 @@ pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (
 
 ## Results
 
-Release 0.3 adds the model of gain, DSB noise figure and IIP3 (doc/model.rst), the tester's trim procedure, the recorded sweeps and the datasheet (doc/datasheet.rst), and enlarges the LO buffer's first two stages. The transistor figures below come from `.ci/run` on a clean clone of this release, read from its finished benches (conversion, s11, s11_pad, power, oppoint, model, agreement). That run had not finished its start-up, mismatch and fault runs, nor the drawn core's configuration, when this page was written, so those rows give the previous release's clean-clone figures and say so. Source "extracted" means the drawn core's extraction with the schematic LO buffer, and "model" means pitmix/model.py on block simulations of the schematic cells.
+Release 0.3 adds the model of gain, DSB noise figure and IIP3 (doc/model.rst), the tester's trim procedure, the recorded sweeps and the datasheet (doc/datasheet.rst), and enlarges the LO buffer's first two stages. The transistor figures below come from `.ci/run` on a clean clone of this release, run whole (3580 s, SIGNOFF OPEN for pitmix with only the pending rows failing, SIGNOFF PASS for pitmix_core, both faults caught). Source "extracted" means the drawn core's extraction with the schematic LO buffer, and "model" means pitmix/model.py on block simulations of the schematic cells.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -31,27 +31,27 @@ Release 0.3 adds the model of gain, DSB noise figure and IIP3 (doc/model.rst), t
 | iip3 | at least -12 dBm | -4.43, -12.09 (not met, pending), -2.68 dBm | tt, ss, ff | model |
 | model_agreement | at most 1 dB | 0.40, 0.13, 0.32 dB | tt, ss, ff | model against extracted |
 | power | at most 14 mW | 12.65 mW | tt | extracted |
-| saturation_yield | at least 0.9 | 1.0 in the previous release | ss, 1.62 V, -20 and 85 C | extracted |
-| startup | at most 1000 ns | 526 ns worst in the previous release | ss | extracted |
-| s11_core (drawn core alone) | at most -8 dB | -11.45 dB worst in the previous release | ss | extracted |
+| saturation_yield | at least 0.9 | 1.0 | ss, 1.62 V, -20 and 85 C, 30 samples each | extracted |
+| startup | at most 1000 ns | 526 ns worst | ss | extracted |
+| s11_core (drawn core alone) | at most -8 dB | -11.44 dB worst | ss | extracted |
 
 The trim points (1.8 V, 27 C, the chosen code) read 23.13 dB at tt (1000), 23.11 dB at ss (1001) and 23.11 dB at ff (0101). The model's IIP3 misses at ss by 0.09 dB, where the pair's headroom at 1.62 V sets it, and stands in signoff/pending (doc/failures/iip3_low_at_ss_hot_low_supply.rst). Two-tone transients on the extracted core read -4.8 dBm at typical and -10.4 dBm at ss, 85 C, 1.62 V (doc/sweeps/twotone.txt).
 
-The project's own rows, from the same run (saturation_iref_high from the previous release):
+The project's own rows, from the same run:
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | s11_pad (150 fF at RF_IN, Lg 6.5 nH) | at most -8 dB | -9.83 dB worst | ff | extracted |
-| saturation_iref_high (IREF 110 uA) | saturated | yes, margins M1 0.168 V, switches 0.184 V | ss, 85 C, 1.62 V | extracted |
+| saturation_iref_high (IREF 110 uA) | saturated | yes, margins M1 0.180 V, switches 0.172 V | ss, 85 C, 1.62 V | extracted |
 | load_drop | 0.80 to 0.95 V | 0.837 V | tt | extracted |
 | trim_gate_drive | at least 0.65 V | 0.739 V | tt | extracted |
 | tail_margin | at least 0.10 V | 0.194 V | tt | extracted |
 | lo_amplitude | at least 1.5 V_LO,min | 2.99 | tt | extracted |
 | lo_slope | at least 10 V/ns | 13.5 V/ns | tt | extracted |
 
-In the previous release's saturation_yield run the sample with the smallest margin on M1 keeps 0.108 V on M1 and 0.388 and 0.380 V on the switches at -20 C, and 0.097 V on M1 and 0.308 and 0.299 V on the switches at 85 C (the row asks for 0.05 V). The mismatch samples are drawn device by device, so the trim switches' fewer fingers in this release changed the draw: the mean M1 margin of the 30 samples is 0.146 V at 85 C against 0.152 V in the clean-clone run before that change (2061 s), with the same seed. The core is 197.7 by 201.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
+In the saturation_yield run the sample with the smallest margin on M1 keeps 0.118 V at -20 C and 0.100 V at 85 C (the row asks for 0.05 V). The core is 197.7 by 201.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
 
-The previous release's `.ci/run` took 1341 s on 8 cores on a clean clone. This release's clean-clone run had been going for 50 minutes when this page was written and had not finished, so it exceeds the 30 minutes that CI aims at. The model bench's 1 us noise-transfer transient at each corner, the agreement bench and the Cadd fault, which reruns the model at every corner, come on top of the conversion, start-up and headroom benches (doc/failures/extracted_core_slow.rst).
+The previous release's `.ci/run` took 1341 s on 8 cores on a clean clone. This release's clean-clone run took 3580 s, over the 30 minutes that CI aims at. The model bench's 1 us noise-transfer transient at each corner, the agreement bench and the Cadd fault, which reruns the model at every corner, come on top of the conversion, start-up and headroom benches (doc/failures/extracted_core_slow.rst).
 
 ![Conversion gain at every corner end](doc/gain_corners.png)
 
