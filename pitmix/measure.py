@@ -159,6 +159,39 @@ def settle_time(t, v, t_ref, tol, period=None, final=None):
     return settled - t_ref
 
 
+def start_supply(data, supply, current, gate, final_current, final_gate, share=0.9, tolerance=0.05):
+    """Supply from which the current stays at or above share of final_current and the gate
+    stays within tolerance of final_gate, to the end of the record.
+
+    data maps vector names to arrays on one time scale, as read_wrdata returns them. The
+    final values are the intended state, given by the caller (an operating point at the top
+    supply), so a record that ends elsewhere has never started and fails.
+    """
+    for name in (supply, current, gate):
+        if name not in data:
+            raise ValueError(f"no vector {name}")
+    for what, value in (("final current", final_current), ("final gate voltage", final_gate)):
+        if not _is_number(value):
+            raise ValueError(f"{what} is not a finite number: {value!r}")
+    if not (final_current > 0 and 0 < share <= 1 and tolerance > 0):
+        raise ValueError(f"final current {final_current!r}, share {share!r} and tolerance {tolerance!r} "
+                         "must be positive, the share at most 1")
+    arrays = [np.asarray(data[name], dtype=float) for name in (supply, current, gate)]
+    if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 2:
+        raise ValueError("the supply, current and gate vectors are not of one length of at least two points")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise ValueError("a vector holds a value that is not finite")
+    vdd, flowing, voltage = arrays
+
+    held = (flowing >= share * final_current) & (np.abs(voltage - final_gate) <= tolerance)
+    if not held[-1]:
+        raise ValueError(f"never started: at the end {flowing[-1]:.4g} A against {final_current:.4g} A, "
+                         f"gate {voltage[-1]:.4g} V against {final_gate:.4g} V")
+    failed = np.flatnonzero(~held)
+    first = failed[-1] + 1 if failed.size else 0
+    return float(vdd[first])
+
+
 def worst(values, names=None, sense="min"):
     """Worst value and its name, as (value, name).
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pitmix.measure import crossings, mean, read_wrdata, settle_time, swing, tone, worst
+from pitmix.measure import crossings, mean, read_wrdata, settle_time, start_supply, swing, tone, worst
 
 CASES = Path(__file__).parent / "cases"
 
@@ -121,6 +121,80 @@ def test_settle_time_never_settles():
         settle_time(t, v, 0.0, 1e-3, period=period)
     with pytest.raises(ValueError):
         settle_time(t, t * 1e6, 0.0, 1e-3)
+
+
+# start_supply
+
+def ramp_record(start=1.30, stuck_gate=None):
+    # a 0 to 1.62 V ramp in 1 mV steps; below start the pin rides near VDD and little current flows
+    vdd = np.linspace(0, 1.62, 1621)
+    started = vdd >= start
+    current = np.where(started, 99e-6, 0.1 * 99e-6 * vdd / 1.62)
+    gate = np.where(started, 0.90 + 0.01 * (1.62 - vdd), vdd - 0.02)
+    if stuck_gate is not None:
+        gate = np.where(vdd > 0.3, stuck_gate, gate)
+    return {"v(vdd)": vdd, "i": current, "v(g)": gate}
+
+
+def test_start_supply_known():
+    data = ramp_record(1.30)
+    assert start_supply(data, "v(vdd)", "i", "v(g)", 99e-6, 0.90) == pytest.approx(1.30, abs=1.5e-3)
+    assert start_supply(ramp_record(1.10), "v(vdd)", "i", "v(g)", 99e-6, 0.90) == pytest.approx(1.10, abs=1.5e-3)
+
+
+def test_start_supply_waits_for_both():
+    data = ramp_record(1.20)
+    late = data["v(vdd)"] < 1.35
+    data["i"] = np.where(late, 0.5 * data["i"], data["i"])
+    assert start_supply(data, "v(vdd)", "i", "v(g)", 99e-6, 0.90) == pytest.approx(1.35, abs=1.5e-3)
+    data = ramp_record(1.20)
+    data["v(g)"] = np.where(late, 0.90 + 0.08, data["v(g)"])
+    assert start_supply(data, "v(vdd)", "i", "v(g)", 99e-6, 0.90) == pytest.approx(1.35, abs=1.5e-3)
+
+
+def test_start_supply_relapse():
+    # a brief start that falls back counts only from the last entry
+    data = ramp_record(1.30)
+    blip = (data["v(vdd)"] > 1.00) & (data["v(vdd)"] < 1.05)
+    data["i"] = np.where(blip, 99e-6, data["i"])
+    data["v(g)"] = np.where(blip, 0.90, data["v(g)"])
+    assert start_supply(data, "v(vdd)", "i", "v(g)", 99e-6, 0.90) == pytest.approx(1.30, abs=1.5e-3)
+
+
+def test_start_supply_share_and_tolerance():
+    data = ramp_record(1.20)
+    data["i"] = np.where(data["v(vdd)"] < 1.40, 0.85 * 99e-6, data["i"])
+    assert start_supply(data, "v(vdd)", "i", "v(g)", 99e-6, 0.90) == pytest.approx(1.40, abs=1.5e-3)
+    assert start_supply(data, "v(vdd)", "i", "v(g)", 99e-6, 0.90, share=0.8) == pytest.approx(1.20, abs=1.5e-3)
+    data = ramp_record(1.20)
+    data["v(g)"] = np.where(data["v(vdd)"] < 1.40, 0.90 + 0.04, data["v(g)"])
+    assert start_supply(data, "v(vdd)", "i", "v(g)", 99e-6, 0.90) == pytest.approx(1.20, abs=1.5e-3)
+    assert start_supply(data, "v(vdd)", "i", "v(g)", 99e-6, 0.90, tolerance=0.02) == pytest.approx(1.40, abs=1.5e-3)
+
+
+def test_start_supply_never_started():
+    # VG held at 1.41 V with the full current still flowing, and a current that never comes
+    with pytest.raises(ValueError, match="never started"):
+        start_supply(ramp_record(1.30, stuck_gate=1.41), "v(vdd)", "i", "v(g)", 99e-6, 0.90)
+    with pytest.raises(ValueError, match="never started"):
+        start_supply(ramp_record(2.0), "v(vdd)", "i", "v(g)", 99e-6, 0.90)
+
+
+def test_start_supply_bad_input():
+    data = ramp_record()
+    for name in ("v(vdd)", "i", "v(g)"):
+        missing = {k: v for k, v in data.items() if k != name}
+        with pytest.raises(ValueError, match="no vector"):
+            start_supply(missing, "v(vdd)", "i", "v(g)", 99e-6, 0.90)
+    short = dict(data, i=data["i"][:-1])
+    with pytest.raises(ValueError):
+        start_supply(short, "v(vdd)", "i", "v(g)", 99e-6, 0.90)
+    holed = dict(data, i=np.where(data["v(vdd)"] > 1.5, np.nan, data["i"]))
+    with pytest.raises(ValueError):
+        start_supply(holed, "v(vdd)", "i", "v(g)", 99e-6, 0.90)
+    for current, gate in ((float("nan"), 0.90), (99e-6, None), (-99e-6, 0.90)):
+        with pytest.raises(ValueError):
+            start_supply(data, "v(vdd)", "i", "v(g)", current, gate)
 
 
 # worst
