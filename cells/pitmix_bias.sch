@@ -9,13 +9,19 @@ filters the replica's
 noise before R_A} -350 -170 0 0 0.2 0.2 {}
 T {MST: start-up, on only
 while IREF sits above VLO,
-which happens when the
-mirror has no current} 430 -190 0 0 0.2 0.2 {}
+which happens when the mirror
+has no current. LVT and 16 um
+wide, so that it lifts VLO to
+the cascodes' turn-on with the
+least supply on a slow ramp} 430 -190 0 0 0.2 0.2 {}
 T {RX 2.2 kohm (L 8.5): TAIL near Vdsat of M1 plus 0.18 V
 at the LO crossing on the extracted core at typical,
 which leaves the rest of the stack to the switches
 at ss, 85 C and 1.62 V} 260 150 0 0 0.2 0.2 {}
-T {MPD, MPM at L 0.5: 100 uA copy for the VLO branch} 1070 -270 0 0 0.2 0.2 {}
+T {MPD, MPM LVT at L 1: the standard pfet's 1.15 V threshold
+at ss and -20 C kept the VLO branch off below 1.45 V of supply.
+MPM is 6 percent narrower than MPD because MSC now stays
+saturated and M1C copies IREF in full, so VLO keeps its value} 1070 -300 0 0 0.2 0.2 {}
 T {MSR, MSC, MSD: 4 fingers of the switch finger,
 the current density of one switch at the LO crossing} 1070 -40 0 0 0.2 0.2 {}
 T {M1R, M1C: one finger of M1, so M1 runs
@@ -33,16 +39,16 @@ C {devices/lab_pin.sym} 120 -40 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 160 20 0 0 {name=l3 lab=TR}
 C {sky130_fd_pr/nfet_01v8.sym} 140 80 0 0 {name=M1R L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 200 80 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -200 0 0 {name=MST L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -200 0 0 {name=MST L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 -200 0 1 {name=l5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 660 -260 0 1 {name=MPM L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -260 0 1 {name=MPM L=1 W=18.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 660 20 0 1 {name=MSD L=0.2 W=28.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 20 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 640 100 0 0 {name=l7 lab=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 640 180 0 0 {name=RX L=8.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 180 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 40 0 0 {name=CVLO model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 940 -260 0 0 {name=MPD L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 -260 0 0 {name=MPD L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 840 -260 0 0 {name=l9 lab=PD}
 C {sky130_fd_pr/nfet_01v8.sym} 940 -10 0 0 {name=MSC L=0.2 W=28.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -10 0 1 {name=l10 lab=VSS}
