@@ -69,12 +69,44 @@ RL is res_high_po 5.73 um wide and 11.0 um long (700 ohm), a drop of 0.84 V with
 pitmix_bias
 -----------
 
-A replica stack of one M1 finger under four switch fingers (the switch's own 7.2 um finger at L 0.2) carries IREF, so M1 runs at 22 times IREF with the Vds that the pair gives it. A second copy feeds a PMOS mirror, which drives a diode-connected switch replica over RX (2.2 kohm) to make VLO, so that TAIL sits near Vdsat of M1 plus 0.18 V at the LO crossing on the extracted core. The start-up transistor MST conducts only in the zero-current state.
+A replica stack of one M1 finger under four switch fingers (the switch's own 7.2 um finger at L 0.2) carries IREF, so M1 runs at 22 times IREF with the Vds that the pair gives it. A second copy feeds a PMOS mirror, which drives a diode-connected switch replica over RX (2.2 kohm) to make VLO, so that TAIL sits near Vdsat of M1 plus 0.18 V at the LO crossing on the extracted core.
+
+The PMOS mirror MPD and MPM is built from LVT devices at L 1 um. The standard pfet's threshold is near 1.15 V at ss and -20 C, which kept the mirror from feeding VLO below about 1.45 V of supply and left the cascode MSC in triode at the operating point. With MSC saturated, M1C copies IREF in full, so MPM is 6 percent narrower than MPD (18.8 against 20 um) to keep VLO at its earlier value, within 2.3 mV at 1.62, 1.8 and 1.98 V at tt, ss and ff (operating point of the schematic cell) and within 5 mV at the crossings of doc/crossings.txt.
+
+The start-up transistor MST (LVT, L 1, 16 um) runs from VDD to VLO with its gate on IREF. It conducts only while the IREF pin sits above VLO, which happens only when the mirror carries no current. Until then the pin follows VDD, and MST lifts VLO until the cascodes pass the reference current and the PMOS loop takes over. At the operating point the pin sits 0.07 to 0.12 V below VLO, and MST moves VLO by less than 0.1 mV. The cause and the sizes that were tried are in doc/failures/bias_slow_ramp_start.rst.
+
+The ramp bench (benches/ramp.py) ramps VDD from 0 to the corner's supply in 20 us with the LO off and reads the supply from which the current into IREF stays at 90 percent or more of its operating-point value and VG within 50 mV of it. The row ramp_start holds it to at most 1.40 V at every corner and ramp_start_samples on ten mismatch samples at ss, -20 C and 1.62 V (extracted core, `signoff sim signoff/pitmix.toml ramp`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start supply (V)
+     - Ten mismatch samples (V)
+     - IREF pin, peak during the ramp (V)
+     - IREF pin in operation (V)
+   * - tt, 1.8 V, 27 C
+     - 1.054
+     - 1.047 to 1.082
+     - 1.007
+     - 0.854
+   * - ss, 1.62 V, -20 C
+     - 1.200
+     - 1.142 to 1.239
+     - 1.153 (1.193 on the samples)
+     - 0.898
+   * - ff, 1.98 V, 85 C
+     - 1.043
+     - 1.039 to 1.053
+     - 0.867
+     - 0.830
+
+Before the change the same bench read 1.367, 1.493 and 1.269 V, and 1.443 to 1.497 V on the samples at ss. Only the samples at ss are a row. Those at tt and ff come from the same run with `--corner tt,ss,ff`.
 
 Block benches
 -------------
 
-`make crossings` runs the shortest bench of each core block (gm_tb, pair_tb, bias_tb and load_tb under benches/blocks/) at typical and at the crossings of the ranges: ss with high resistors at -20 C, ff with low resistors at 85 C, ss with low resistors at -20 C and ff with high resistors at 85 C, all at 1.62 V. The table it writes, doc/crossings.txt, holds every figure. On the schematic, M1 carries 2.38 to 2.81 mA with 0.166 V or more of margin over Vdsat, the input match stays at -10.8 dB or better without a pad (ss with low capacitors, the worst), both switches keep 0.43 V or more of margin at their DC crossing bias, and the bias reaches its final voltages within 500 ns of the supply ramp at every one of them. The LO buffer's crossings of release 0.1 were not rerun, because the buffer did not change.
+`make crossings` runs the shortest bench of each core block (gm_tb, pair_tb, bias_tb and load_tb under benches/blocks/) at typical and at the crossings of the ranges: ss with high resistors at -20 C, ff with low resistors at 85 C, ss with low resistors at -20 C and ff with high resistors at 85 C, all at 1.62 V. The table it writes, doc/crossings.txt, holds every figure. On the schematic, M1 carries 2.38 to 2.78 mA with 0.167 V or more of margin over Vdsat, the input match stays at -10.8 dB or better without a pad (ss with low capacitors, the worst), both switches keep 0.43 V or more of margin at their DC crossing bias, and the bias reaches its final voltages within 500 ns of the supply ramp at every one of them. The LO buffer's crossings of release 0.1 were not rerun, because the buffer did not change.
 
 pitmix_lobuf
 ------------

@@ -28,7 +28,7 @@ Pins
      - differential IF into 1 pF from each pin to VSS
    * - IREF
      - input
-     - 100 uA into the pin, within 10 percent
+     - 100 uA into the pin, within 10 percent. The pin sits at 0.83 V (ff, 85 C, 1.98 V) to 0.90 V (ss, -20 C, 1.62 V) in operation. Until the mirror starts it follows VDD and takes only what the source gives there, and the start-up relies on that rise, so the source must let the pin rise to within 0.2 V of VDD. On a 20 us ramp the pin peaks at 1.15 V at ss (1.19 V on mismatch samples) before the mirror starts, by 1.24 V of supply (ramp bench, extracted).
    * - TRIM3..TRIM0
      - input
      - static load code at CMOS levels of VDD, 0111 before trim
@@ -306,7 +306,9 @@ The transients ran at reltol 1e-6 over 1 us, on the LO buffer before its first s
 Power and start-up
 ------------------
 
-The supply power at typical is 12.65 mW, of which the LO buffer takes about 6.2 mW (power bench, CI, and the buffer's block bench). The start-up bench ramps VDD with the LO running and times the settling of M1's gate bias, the switch gates, TAIL and the buffer amplitude. It reads 269 ns at tt, 526 ns at ss and 150 ns at ff against the specification's 1000 ns (startup bench, extracted, CI).
+The supply power at typical is 12.65 mW, of which the LO buffer takes about 6.2 mW (power bench, CI, and the buffer's block bench). The start-up bench ramps VDD with the LO running and times the settling of M1's gate bias, the switch gates, TAIL and the buffer amplitude. It reads 269 ns at tt, 526 ns at ss and 150 ns at ff against the specification's 1000 ns (startup bench, extracted, CI). After the bias's start-up change it reads 235 ns at tt, 296 ns at ss and 177 ns at ff (`signoff sim signoff/pitmix.toml startup`, extracted).
+
+On a slow ramp (0 to the corner's supply in 20 us, LO off) the reference current and VG reach their operating point by 1.054 V of supply at tt, 1.200 V at ss and 1.043 V at ff, and by 1.239 V on the worst of ten mismatch samples at ss, against the project's limit of 1.40 V (ramp bench, extracted, `signoff sim`).
 
 Production trim
 ---------------
@@ -338,7 +340,7 @@ The offsets were characterised at tt (`make tester-trim`, doc/sweeps/tester_trim
 Layout
 ------
 
-The drawn core is 197.7 by 201.9 um (doc/layout.rst), clean in Magic and KLayout DRC and matched by netgen (pitmix_core configuration, CI).
+The drawn core is 206.6 by 202.7 um (doc/layout.rst), clean in Magic and KLayout DRC and matched by netgen (`signoff run signoff/pitmix_core.toml` after the bias's start-up change).
 
 .. image:: layout.png
 
@@ -349,4 +351,4 @@ Limits of what was run
 - The noise figure and IIP3 are model figures on schematic cells. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 - The model's IIP3 was checked against two-tone transients at typical and at ss, 85 C and 1.62 V only, and those transients ran on the LO buffer before its first stages grew.
 - The gain spread across corners is 2.08 dB against the specification's 2 dB and stays listed as unmet (doc/failures/gain_spread_extracted.rst).
-- Mismatch was run only for saturation_yield (30 samples at each temperature at ss and 1.62 V).
+- Mismatch was run only for saturation_yield (30 samples at each temperature at ss and 1.62 V) and for the ramp start (10 samples at ss, -20 C and 1.62 V).

@@ -1,6 +1,6 @@
 # pitmix
 
-pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (sky130A) for the receive path of a low-IF Bluetooth radio. An inductively degenerated transistor M1, with an added gate-source capacitance Cadd that sets its noise match, converts the RF voltage into a current and feeds it straight into a current-commutating switch pair. The pair's drains drive fixed resistor loads with a 4-bit DC-free trim shunt between the outputs, which brings every part to one gain at production test. A CMOS LO buffer drives the pair, and a cascoded replica mirror biases M1 and the pair from a 100 uA reference. Lg and Ls are off-chip inductors with a Q of 10. The core (transconductor, pair, load and bias) is drawn, 197.7 by 201.9 um, and the LO buffer is still a schematic. The datasheet is doc/datasheet.rst.
+pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (sky130A) for the receive path of a low-IF Bluetooth radio. An inductively degenerated transistor M1, with an added gate-source capacitance Cadd that sets its noise match, converts the RF voltage into a current and feeds it straight into a current-commutating switch pair. The pair's drains drive fixed resistor loads with a 4-bit DC-free trim shunt between the outputs, which brings every part to one gain at production test. A CMOS LO buffer drives the pair, and a cascoded replica mirror biases M1 and the pair from a 100 uA reference. Lg and Ls are off-chip inductors with a Q of 10. The core (transconductor, pair, load and bias) is drawn, 206.6 by 202.7 um, and the LO buffer is still a schematic. The datasheet is doc/datasheet.rst.
 
 ```
  50 ohm  Lg (Q 10)                                                  VDD
@@ -49,7 +49,7 @@ The project's own rows, from the same run:
 | lo_amplitude | at least 1.5 V_LO,min | 2.99 | tt | extracted |
 | lo_slope | at least 10 V/ns | 13.5 V/ns | tt | extracted |
 
-In the saturation_yield run the sample with the smallest margin on M1 keeps 0.118 V at -20 C and 0.100 V at 85 C (the row asks for 0.05 V). The core is 197.7 by 201.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
+In the saturation_yield run the sample with the smallest margin on M1 keeps 0.118 V at -20 C and 0.100 V at 85 C (the row asks for 0.05 V). The core is 206.6 by 202.7 um since the bias's start-up change (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
 
 The previous release's `.ci/run` took 1341 s on 8 cores on a clean clone. This release's clean-clone run took 3580 s, over the 30 minutes that CI aims at. The model bench's 1 us noise-transfer transient at each corner, the agreement bench and the Cadd fault, which reruns the model at every corner, come on top of the conversion, start-up and headroom benches (doc/failures/extracted_core_slow.rst).
 
@@ -67,7 +67,7 @@ Everything not met or not built is listed in `signoff/pending` with its reason, 
 | RF_LS | inout | source of M1, to VSS through Ls. Carries the core current. |
 | LO_P, LO_N | input | antiphase LO sines, 2.43 GHz, each through 50 ohm, 0.4 V peak open-circuit |
 | IF_P, IF_N | output | differential IF into 1 pF from each pin to VSS |
-| IREF | input | 100 uA into the pin, zero temperature coefficient, within 10 percent |
+| IREF | input | 100 uA into the pin, zero temperature coefficient, within 10 percent. The pin sits at 0.83 V (ff, 85 C, 1.98 V) to 0.90 V (ss, -20 C, 1.62 V) in operation. Until the mirror starts it follows VDD and takes only what the source gives there, and the start-up relies on that rise, so the source must let the pin rise to within 0.2 V of VDD. On a 20 us ramp the pin peaks at 1.15 V at ss (1.19 V on mismatch samples) before the mirror starts, by 1.24 V of supply (ramp bench, extracted). |
 | TRIM3..TRIM0 | input | static load code at CMOS levels of VDD; 0111 before trim |
 | VDD, VSS | supply | 1.62 to 1.98 V, -20 to 85 C |
 
@@ -96,7 +96,7 @@ The sign-off is the `signoff` command, which the project needs and does not cont
 | `cells/` | the leaf cells as xschem schematics: pitmix_gm, pitmix_pair, pitmix_load, pitmix_bias, pitmix_lobuf; the load and the LO buffer are typed out by `cells/draw_schematics.py` |
 | `spice/` | the hand-written levels pitmix_core and pitmix, and the estimated LO routes |
 | `layout/` | the Magic scripts of the four core blocks and of the core, which read their sizes from the netlists |
-| `benches/` | the ngspice benches and their command drivers (conversion, headroom, start-up, the model and its agreement, the tester and the sweeps), the board fixture, and block benches under `benches/blocks/` |
+| `benches/` | the ngspice benches and their command drivers (conversion, headroom, start-up, the slow supply ramp, the model and its agreement, the tester and the sweeps), the board fixture, and block benches under `benches/blocks/` |
 | `pitmix/` | the model, the trim procedure and the tester's procedure, the measurements and the netlist reader |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `doc/` | the datasheet, the model, the cells, the drawn core, the design review table, the crossings, the recorded sweeps under `doc/sweeps/` and the design failure notes |
