@@ -1,7 +1,7 @@
 Bias mirror starts late on a slow supply ramp
 =============================================
 
-On a 1 us supply ramp the mirror stayed in a low-current state until VDD reached 1.58 to 1.60 V at tt, with the IREF pin and M1's gate riding up to 1.41 V, and at ss, -20 C and 1.62 V it started only after the supply had settled. The startup bench, a 50 ns ramp with the LO running, could not see it. The ramp bench (20 us ramp, LO off, benches/ramp.py) reads the supply from which the reference current into IREF stays at 90 percent or more of its operating-point value and VG stays within 50 mV of it. Before the change it read 1.367 V at tt, 1.493 V at ss and 1.269 V at ff, and 1.443 to 1.497 V on ten mismatch samples at ss, against at most 1.40 V (extracted core, `signoff sim signoff/pitmix.toml ramp`).
+On a 1 us supply ramp (extracted core, a run outside the benches that was not repeated for this note) the mirror stayed in a low-current state until VDD reached 1.58 to 1.60 V at tt, with the IREF pin and M1's gate riding up to 1.41 V, and at ss, -20 C and 1.62 V it started only after the supply had settled. The startup bench, a 50 ns ramp with the LO running, could not see it. The ramp bench (20 us ramp, LO off, benches/ramp.py) reads the supply from which the reference current into IREF stays at 90 percent or more of its operating-point value and VG stays within 50 mV of it. Before the change it read 1.367 V at tt, 1.493 V at ss and 1.269 V at ff, and 1.443 to 1.497 V on ten mismatch samples at ss, against at most 1.40 V (extracted core, `signoff sim signoff/pitmix.toml ramp`).
 
 Cause
 -----
