@@ -18,7 +18,7 @@ CAP ?= nom
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists layout test check signoff conversion tester-trim plots crossings clean block-%
+.PHONY: all netlists layout test check signoff conversion tester-trim touchstone plots crossings clean block-%
 
 all: netlists layout
 
@@ -67,7 +67,9 @@ signoff: netlists layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config; done
 
+# the RF_IN one-port for the integrator, from the s11 benches of the whole run
 check: netlists layout test signoff
+	$(PYTHON) -m pitmix.rfport build/signoff/pitmix/spec build/touchstone
 
 # the main job: typical conversion after trim
 conversion: netlists layout
@@ -78,10 +80,16 @@ tester-trim: netlists layout
 	signoff sim signoff/pitmix.toml power --corner tt --out build/tester/extract
 	env PYTHONPATH=. $(PYTHON) benches/tester.py build/tester/extract/netlists/pitmix_core.spice doc/sweeps/tester_trim.txt --out build/tester/run
 
+# the RF_IN one-port at tt, ss and ff, bare and behind the pad, as Touchstone files under build/touchstone
+touchstone: netlists layout
+	signoff sim signoff/pitmix.toml s11 s11_pad --corner tt,ss,ff --out build/touchstone/run
+	$(PYTHON) -m pitmix.rfport build/touchstone/run/spec build/touchstone
+
 # the datasheet's figures from the last whole signoff run, and the drawn core
 plots: $(CORE_GDS)
 	$(PYTHON) doc/plots/gain_corners.py build/signoff/pitmix/spec/values.csv doc/gain_corners.png
-	env PYTHONPATH=. $(PYTHON) doc/plots/s11.py build/signoff/pitmix/spec/s11 doc/s11.png
+	$(PYTHON) -m pitmix.rfport build/signoff/pitmix/spec build/touchstone
+	env PYTHONPATH=. $(PYTHON) doc/plots/s11.py build/touchstone doc/s11.png
 	$(PYTHON) doc/plots/model_nf.py build/signoff/pitmix/spec/model doc/model_nf.png
 	$(PYTHON_EXE) doc/plots/layout.py $(CORE_GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout.png
 

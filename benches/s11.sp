@@ -13,9 +13,9 @@ ac lin 81 2.40e9 2.48e9
 let s11 = db(2*v(rf_a)-1)
 meas ac s11_worst max s11
 echo "s11_db = $&s11_worst"
-* the whole sweep, for the datasheet's plot
+* the pin's own impedance over a wider sweep, for the Touchstone file and the datasheet's plot
 ac lin 121 2.2e9 2.7e9
-let s11 = db(2*v(rf_a)-1)
-wrdata s11_sweep.txt s11
+let z_pin = v(rf_in)/i(llg)
+wrdata pin_sweep.txt z_pin
 .endc
 .end

@@ -10,9 +10,15 @@ vdd vdd 0 {vdd}
 cpad rf_in 0 150f
 
 .control
+set wr_singlescale
+set wr_vecnames
 ac lin 81 2.40e9 2.48e9
 let s11 = db(2*v(rf_a)-1)
 meas ac s11_worst max s11
 echo "s11_db = $&s11_worst"
+* the pad node's impedance over a wider sweep, for the Touchstone file
+ac lin 121 2.2e9 2.7e9
+let z_pin = v(rf_in)/i(llg)
+wrdata pin_sweep.txt z_pin
 .endc
 .end
