@@ -1,4 +1,4 @@
-SWEEPS := twotone codes iref crossings lo if
+SWEEPS := twotone compression codes iref crossings lo if
 SWEEP_JOBS ?= 4
 SWEEP_CORE := build/sweeps/extract/netlists/pitmix_core.spice
 

@@ -49,6 +49,7 @@ class Point:
     f_lo: float = F_LO
     level_dbm: float = None     # per-tone incident power of a two-tone point
     window: float = WINDOW
+    rf_dbm: float = -40.0       # incident power of a one-tone point
 
     @property
     def f_if(self):
@@ -65,6 +66,8 @@ class Point:
             parts.append(f"if{self.f_if / 1e6:g}M")
         if self.level_dbm is not None:
             parts.append(f"{self.level_dbm:g}dBm")
+        if self.rf_dbm != -40.0:
+            parts.append(f"rf{self.rf_dbm:g}dBm")
         return "_".join(parts)
 
 
@@ -108,6 +111,27 @@ def iip3_dbm(level_dbm, fundamentals, products):
     return level_dbm + (fundamental_db - product_db) / 2
 
 
+def compression_point(levels_dbm, gains_db, drop_db=1.0):
+    """Input level in dBm where the gain has fallen drop_db below that of the lowest level.
+
+    The levels may come in any order. Between two levels the gain is taken as linear
+    in the level. Returns None when the gain stays within drop_db up to the highest level.
+    """
+    pairs = list(zip(levels_dbm, gains_db))
+    if len(pairs) < 2 or len(pairs) != len(levels_dbm) or len(pairs) != len(gains_db):
+        raise ValueError("the compression point needs a gain at each of two or more levels")
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for pair in pairs for x in pair):
+        raise ValueError(f"levels and gains {pairs!r} are not all finite numbers")
+    pairs.sort()
+    if any(a[0] == b[0] for a, b in zip(pairs, pairs[1:])):
+        raise ValueError("two gains at one level")
+    target = pairs[0][1] - drop_db
+    for (level_a, gain_a), (level_b, gain_b) in zip(pairs, pairs[1:]):
+        if gain_a > target >= gain_b:
+            return level_a + (gain_a - target) / (gain_a - gain_b) * (level_b - level_a)
+    return None
+
+
 # decks
 
 def header(point):
@@ -134,7 +158,7 @@ def two_tone_fixture():
 def deck(point, folder):
     env = {"header": "corner.spice", "netlist": str(CORE)}
     if point.level_dbm is None:
-        rf_amp = 2 * conversion.INCIDENT_V
+        rf_amp = 2 * incident_v(point.rf_dbm)
         fixture = ROOT / "benches/fixture.spice"
         # signoff runs the conversion deck at this tolerance
         extra = ".option reltol=1e-4\n"
@@ -201,7 +225,7 @@ def figures(point, folder):
             raise ValueError(f"the window holds no whole number of IF periods at {point.f_if:g} Hz")
         amplitude = abs(measure.tone(t, diff, point.f_if, start, round(periods)))
         result["if_v"] = amplitude
-        result["gain_db"] = trim.gain_db(amplitude, conversion.INCIDENT_V)
+        result["gain_db"] = trim.gain_db(amplitude, incident_v(point.rf_dbm))
     return result
 
 
@@ -262,6 +286,14 @@ def crossings_points():
             Point("ff", "high", "high", 85, 1.62, TRIMMED["ff"]),
             end("ss", 85, 1.62),
             end("ff", -20, 1.98)]
+
+
+COMPRESSION_LEVELS = (-40.0, -30.0, -26.0, -23.0, -20.0, -17.0, -14.0, -11.0)
+COMPRESSION_ENDS = (("tt", 27, 1.8), ("ss", -20, 1.62), ("ss", 85, 1.62), ("ff", 85, 1.98), ("ff", 85, 1.62))
+
+
+def compression_points():
+    return [end(corner, temp, vdd, rf_dbm=level) for corner, temp, vdd in COMPRESSION_ENDS for level in COMPRESSION_LEVELS]
 
 
 LO_LEVELS = (0.1, 0.15, 0.2, 0.3, 0.4, 0.6)
@@ -388,6 +420,38 @@ def write_iref(points, results):
     return notes, heads, rows, []
 
 
+def write_compression(points, results):
+    heads = ["process", "res", "cap", "temp", "vdd", "code", "rf_dbm", "gain_db", "change_db", "if_cm_v", "lobuf",
+             "points", "status"]
+    reference = {(p.process, p.temp, p.vdd): r.get("gain_db") for p, r in zip(points, results)
+                 if p.rf_dbm == COMPRESSION_LEVELS[0]}
+
+    def figures_of(point, result):
+        base = reference.get((point.process, point.temp, point.vdd))
+        change = "" if base is None else f"{result['gain_db'] - base:+.3f}"
+        return [number(result, "gain_db", 3), change, number(result, "if_cm_v", 4)]
+
+    rows = gain_rows(points, results, heads, lambda p: [p.code, f"{p.rf_dbm:g}"], figures_of)
+    notes = ["# conversion gain of one tone against its incident power, IF 20 MHz, LO 0.4 V, IREF 100 uA",
+             f"# change_db: gain less that at {COMPRESSION_LEVELS[0]:g} dBm at the same end",
+             f"# {TRIM_SOURCE}",
+             "# points: accepted transient time points of the run"]
+    summary = []
+    for corner, temp, vdd in COMPRESSION_ENDS:
+        ran = [(p.rf_dbm, r["gain_db"]) for p, r in zip(points, results)
+               if (p.process, p.temp, p.vdd) == (corner, temp, vdd) and "failed" not in r]
+        name = f"# {corner} {temp:g} C {vdd:g} V"
+        if len(ran) != len(COMPRESSION_LEVELS):
+            summary.append(f"{name}: {len(COMPRESSION_LEVELS) - len(ran)} levels without a figure, no compression point")
+            continue
+        level = compression_point(*zip(*ran))
+        if level is None:
+            summary.append(f"{name}: the gain stays within 1 dB up to {COMPRESSION_LEVELS[-1]:g} dBm")
+        else:
+            summary.append(f"{name}: input 1 dB compression point {level:.1f} dBm")
+    return notes, heads, rows, summary
+
+
 def write_crossings(points, results):
     heads = ["process", "res", "cap", "temp", "vdd", "code", "gain_db", "if_cm_v", "lobuf", "points", "status"]
     rows = gain_rows(points, results, heads, lambda p: [p.code],
@@ -440,6 +504,7 @@ def write_if(points, results):
 
 SWEEPS = {
     "twotone": (twotone_points, write_twotone, "IIP3 of two tones 1 MHz apart"),
+    "compression": (compression_points, write_compression, "gain against the input level, input 1 dB compression point"),
     "codes": (codes_points, write_codes, "every trim code at the two ends where the trim range and the headroom are tightest"),
     "iref": (iref_points, write_iref, "IREF 10 percent low and high at each corner"),
     "crossings": (crossings_points, write_crossings, "resistors and capacitors against transistors"),

@@ -132,3 +132,42 @@ def test_failed_point_stays_in_the_table(tmp_path):
     assert text.startswith("# written by make sweep-crossings (benches/sweeps.py crossings), extracted core")
     assert "ngspice exited 1" in text
     assert "3 of 4 points ran, 1 failed, 0 not run" in text
+
+
+# compression point
+
+def test_compression_point_between_levels():
+    levels = [-40, -30, -20, -10]
+    gains = [23.0, 22.9, 22.4, 21.4]
+    assert sweeps.compression_point(levels, gains) == pytest.approx(-20 + 0.4 / 1.0 * 10)
+
+
+def test_compression_point_in_either_order():
+    levels = [-10, -40, -20, -30]
+    gains = [21.4, 23.0, 22.4, 22.9]
+    assert sweeps.compression_point(levels, gains) == pytest.approx(-16.0)
+
+
+def test_compression_point_of_a_cubic():
+    # y = x - c x^3 loses 1 dB where 3/4 c A^2 = 1 - 10^(-1/20)
+    cubic = 145.0
+    amplitudes = np.sqrt(2 * 50 * 1e-3 * 10 ** (np.arange(-40, -15, 0.5) / 10))
+    gains = [20 * math.log10(1 - 0.75 * cubic * a**2) for a in amplitudes]
+    expected = 10 * math.log10((1 - 10 ** (-1 / 20)) / (0.75 * cubic) / (2 * 50 * 1e-3))
+    level = sweeps.compression_point(list(np.arange(-40, -15, 0.5)), gains)
+    assert level == pytest.approx(expected, abs=0.05)
+
+
+def test_no_compression_point_within_the_sweep():
+    assert sweeps.compression_point([-40, -30, -20], [23.0, 22.8, 22.5]) is None
+
+
+def test_compression_point_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        sweeps.compression_point([-40], [23.0])
+    with pytest.raises(ValueError):
+        sweeps.compression_point([-40, -30], [23.0, float("nan")])
+    with pytest.raises(ValueError):
+        sweeps.compression_point([-40, -40], [23.0, 22.0])
+    with pytest.raises(ValueError):
+        sweeps.compression_point([-40, -30, -20], [23.0, 22.0])
