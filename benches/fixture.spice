@@ -14,8 +14,10 @@ rlg rf_b rf_in {r_lg}
 lls rf_ls ls_b {ls}
 rls ls_b 0 {r_ls}
 
+* lo_phase_error moves LO_N off antiphase, in degrees
+.param lo_phase_error=0
 vlop lo_p_src 0 sin(0 {lo_amp} {f_lo} 0 0 0)
-vlon lo_n_src 0 sin(0 {lo_amp} {f_lo} 0 0 180)
+vlon lo_n_src 0 sin(0 {lo_amp} {f_lo} 0 0 {180 + lo_phase_error})
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 

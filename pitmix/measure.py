@@ -74,6 +74,35 @@ def tone(t, v, freq, start, periods):
     return 2 / span * _trapezoid(tw, y)
 
 
+def whole_periods(freq, span):
+    """Number of whole periods of freq in span seconds; an error where span holds no whole number."""
+    if not (math.isfinite(freq) and freq > 0):
+        raise ValueError(f"frequency {freq!r} is not positive")
+    if not (math.isfinite(span) and span > 0):
+        raise ValueError(f"span {span!r} s is not positive")
+    periods = freq * span
+    if round(periods) < 1 or not math.isclose(periods, round(periods), rel_tol=0, abs_tol=1e-6):
+        raise ValueError(f"{span:.6g} s holds {periods:.6g} periods at {freq:.6g} Hz, not a whole number")
+    return round(periods)
+
+
+def dbm(watts):
+    if not (math.isfinite(watts) and watts > 0):
+        raise ValueError(f"power {watts!r} W is not positive")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def tone_dbm(t, v, freq, start, span, ohms):
+    """Power in dBm of the component at freq of the voltage v across a resistance of ohms.
+
+    The tone is read over span seconds from start, which must hold whole periods of freq.
+    """
+    if not (math.isfinite(ohms) and ohms > 0):
+        raise ValueError(f"resistance {ohms!r} is not positive")
+    a = tone(t, v, freq, start, whole_periods(freq, span))
+    return dbm(abs(a) ** 2 / (2 * ohms))
+
+
 def crossings(t, v, level=0.0):
     """Times where v crosses level, as (times, slopes, directions).
 
