@@ -114,7 +114,7 @@ def lobuf():
     sheet.text(-480, -330, "no termination on LO_P, LO_N: each pin sees CIN in series with the first gate "
                "(some 10 fF), so the 50 ohm source delivers nearly its open-circuit 0.4 V", 55)
     sheet.text(200, -330, "every stage repeats one unit inverter (n 3.5/0.15, p 8/0.15 in two fingers) "
-               "instead of widening it with nf, so all stages share one trip point and the DC-coupled "
+               "instead of widening it with nf, so stages 1 to 3 share one trip point and the DC-coupled "
                "chain rests where RFBP, RFBN hold the first stage", 80)
     sheet.text(-480, -170, "RFBP, RFBN W 0.35 L 10, about 11 kohm: sets the DC point only. Kept low for its "
                "thermal noise (13 nV/rtHz) and a 2.4 ns bias time constant", 55)
@@ -127,6 +127,9 @@ def lobuf():
                "turned the first stage's flicker into switching jitter",
                "3 units: fanout 1.7 into stage 4",
                "5 units: edge into Cc, keeps 10 V/ns at the switch gates at ss, 85 C, 1.62 V"]
+    sheet.text(1000, -330, "MPUP, MPUN: 3 more pull-up units on stage 4, so LOB rises faster than it falls "
+               "and the switch gates cross near their high level. TAIL then dips less at each crossing, "
+               "and its 2 LO ripple, which reaches RF_IN through Cgd of M1, falls by 7 to 11 dB", 55)
     stages = [0, 300, 600, 900]
     units = [3, 3, 3, 5]
     for stage, reason in zip(stages, reasons):
@@ -162,6 +165,11 @@ def lobuf():
             else:
                 sheet.wire(drain, output, next_gate)
             sheet.label(drain, next_gate)
+        pullup = sheet.place(PFET, 1060, y - 100, mos(f"MPU{side}[2:0]", "8", "0.15", 2, "pfet_01v8"))
+        sheet.label(f"OUT3_{side}", pullup["G"])
+        sheet.label(f"LOB_{side}", pullup["D"], right=True)
+        sheet.label("VDD", pullup["S"], right=True)
+        sheet.label("VDD", pullup["B"], right=True)
         last = joints[-1][1]
         sheet.pin("opin", f"LOB_{side}", (1000, y))
         sheet.wire(f"LOB_{side}", last, (1000, y))
