@@ -18,3 +18,9 @@ $(SWEEPS:%=sweep-%): sweep-%: $(SWEEP_CORE)
 # one after the other, so that at most SWEEP_JOBS runs share the machine
 sweeps: $(SWEEP_CORE)
 	@status=0; for sweep in $(SWEEPS); do $(MAKE) sweep-$$sweep || status=1; done; exit $$status
+
+# LO phase error against the LO at RF_IN, at every corner, with the floor check at tt
+.PHONY: sweep-lophase
+sweep-lophase: $(SWEEP_CORE)
+	@mkdir -p doc/sweeps
+	env PYTHONPATH=. $(PYTHON) benches/leakage.py sweep doc/sweeps/lophase.txt --jobs 2
