@@ -158,6 +158,7 @@ def sweep_points():
 
 
 def run_point(point, folder):
+    # imported here, so that the signoff bench does not depend on the sweep driver
     from benches import sweeps
 
     if folder.exists():
@@ -214,7 +215,7 @@ def write_sweep(points, results, path):
     plain = next((r for p, r in zip(points, results)
                   if (p.process, p.phase_error, p.reltol) == ("tt", 0, RELTOL) and "failed" not in r), None)
     if tight and plain:
-        moves = ", ".join(f"{key} {plain[key] - tight[key]:+.2f} dB" for key in ("lo_bare", "lo2_bare", "lo_pad",
+        moves = ", ".join(f"{key} {plain[key] - tight[key]:+.3f} dB" for key in ("lo_bare", "lo2_bare", "lo_pad",
                                                                                 "lo2_pad"))
         lines.append(f"# floor check at tt, reltol {RELTOL:g} less reltol {TIGHT['reltol']:g}: {moves}")
     else:

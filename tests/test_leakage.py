@@ -134,3 +134,23 @@ def test_decks_of_the_two_pins():
     assert "cpad rf_in 0 150f" in pad and "alterparam lg=6.5n" in pad
     assert "alterparam lo_phase_error=10" in pad
     assert ".option reltol=1e-06" in bare
+
+
+# the phase sweep's table
+
+def finished(lo2_bare):
+    return {"lo_bare": -82.5, "lo2_bare": lo2_bare, "lo_pad": -83.0, "lo2_pad": -59.2, "floor_bare": -121.0,
+            "floor_pad": -121.4, "points_bare": 24000, "points_pad": 23000, "lobuf": "499db5da"}
+
+
+def test_sweep_table_keeps_a_failed_point(tmp_path):
+    points = leakage.sweep_points()
+    results = [finished(-59.6) for _ in points]
+    results[1] = {"failed": "failed: ngspice exited 1"}
+    results[-1] = finished(-59.1)
+    table = tmp_path / "lophase.txt"
+    assert leakage.write_sweep(points, results, table) == 1
+    text = table.read_text()
+    assert "failed: ngspice exited 1" in text
+    assert "9 of 10 points ran, 1 failed, 0 not run" in text
+    assert "lo2_bare -0.500 dB" in text
