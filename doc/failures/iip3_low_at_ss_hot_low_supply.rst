@@ -8,3 +8,5 @@ The table points at the headroom of the stack rather than at the third-order coe
 These four runs read the LO buffer netlist as it was before its first stages grew to 3 units (fingerprint 85bd57e2 in the table), and they have not been repeated on the current buffer. Nothing in the design was changed for this note.
 
 The model now carries that headroom through the compression of the pair's conversion at TAIL (M1's current for -24 dBm incident against 100 uA, reltol 1e-5). It reads -4.43 dBm at tt, -2.68 dBm at ff and -12.09 dBm at ss (1.62 V, -20 C), where the pair and its output alone give -11.74 dBm, and -12.20 dBm at ss, 85 C and 1.62 V against the transient's -11.6 dBm at the same level (model bench, schematic cells). The row misses by 0.09 dB at the ss corner and stands in signoff/pending. No design change was tried for it. The IF common mode of 0.73 V at ss with the LO running leaves the switches little room for a swing of 0.2 V a side, so a smaller drop across the load (which the drop window of 0.80 to 0.95 V at typical bounds) or a larger switch are the first things to try.
+
+The LO buffer's last stage later gained three pull-up units against the second LO harmonic at RF_IN (doc/failures/lo2_leakage_at_rf_in.rst). The switch gates now cross nearer their high level, TAIL stands higher at the crossing and M1 keeps 20 mV more margin there. The model then reads -11.31 dBm at ss (the pair and its output alone -10.90 dBm), -4.25 dBm at tt and -2.47 dBm at ff (`signoff sim signoff/pitmix.toml model --corner X`, schematic cells), so the row is met and left the pending list. The two-tone transients were not repeated on this buffer.
