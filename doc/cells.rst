@@ -79,4 +79,4 @@ Block benches
 pitmix_lobuf
 ------------
 
-Each phase is an AC-coupled chain of four inverters built from one unit (nfet 3.5 um, pfet 8 um, L 0.15 um), 3, 3, 3 and 5 units, with a feedback resistor around the first stage. The first two stages were one unit each until the model showed their flicker noise reaching the IF as switching jitter at ss (doc/failures/lobuf_flicker_jitter_at_ss.rst). The block bench `make block-lobuf_tb BLOCKCELLS=pitmix_lobuf` reads, into a stand-in pair with Cc of 0.13 pF, 0.40 V of differential amplitude at 16.5 V/ns and 6.2 mW for both chains at tt, and 0.39 V at 12.1 V/ns and 5.1 mW at ss, 85 C and 1.62 V.
+Each phase is an AC-coupled chain of four inverters built from one unit (nfet 3.5 um, pfet 8 um, L 0.15 um), 3, 3, 3 and 5 units, with a feedback resistor around the first stage. The first two stages were one unit each until the model showed their flicker noise reaching the IF as switching jitter at ss (doc/failures/lobuf_flicker_jitter_at_ss.rst). Three more pfet units (MPUP, MPUN) pull up each output beside the last stage, so LOB rises faster than it falls and the switch gates cross near their high level. TAIL then dips less at each crossing, which keeps its 2 LO ripple off RF_IN (doc/failures/lo2_leakage_at_rf_in.rst). The block bench `make block-lobuf_tb BLOCKCELLS=pitmix_lobuf` reads, into a stand-in pair with Cc of 0.13 pF, 0.41 V of differential amplitude at 15.6 V/ns and 6.8 mW for both chains at tt, with each output high for 18 ps more than half a period (9 ps without the pull-up units). At ss, 85 C and 1.62 V the previous buffer read 0.39 V at 12.1 V/ns and 5.1 mW, and that end was not run again.

@@ -88,12 +88,12 @@ Summary
      - extracted
    * - DSB noise figure at 1 MHz
      - at most 10 dB
-     - 6.39, 6.95, 6.80 dB
+     - 6.31, 6.78, 6.87 dB
      - tt, ss, ff
      - model
    * - IIP3
      - at least -12 dBm
-     - -4.43, -12.09 (not met), -2.68 dBm
+     - -4.25, -11.31, -2.47 dBm
      - tt, ss, ff
      - model
    * - model against transistors
@@ -103,11 +103,16 @@ Summary
      - model and extracted
    * - power
      - at most 14 mW
-     - 12.65 mW
+     - 13.27 mW
      - tt
      - extracted core, schematic LO buffer
+   * - LO and 2 LO into the 50 ohm RF source (project's rows)
+     - at most -47 dBm
+     - -54.15 dBm worst (2 LO behind the pad)
+     - ss
+     - extracted
 
-The figures come from the clean-clone CI run of this release (3580 s). The same run reads saturation_yield 1.0 at ss, 1.62 V and both temperatures (30 mismatch samples each, least M1 margin 0.100 V) and the start-up within 526 ns at ss, 269 ns at tt and 150 ns at ff (extracted).
+The figures come from the clean-clone CI run of release 0.3 (3580 s), except the noise figure, IIP3, power and LO leakage, which `signoff sim signoff/pitmix.toml BENCH --corner X` read after the LO buffer's last stage gained three pull-up units (doc/failures/lo2_leakage_at_rf_in.rst). On that buffer the conversion bench at the tt ends moved by 0.07 dB at most, and the conversion bench at ss and ff, the agreement bench and the mismatch run were not repeated. The CI run reads saturation_yield 1.0 at ss, 1.62 V and both temperatures (30 mismatch samples each, least M1 margin 0.100 V) and the start-up within 526 ns at ss, 269 ns at tt and 150 ns at ff (extracted).
 
 Conversion gain
 ---------------
@@ -225,10 +230,129 @@ The s11 bench drives the cell from 50 ohm with the LO held at its crossing bias.
 
 .. image:: s11.png
 
+LO leakage
+----------
+
+With no RF tone the cell still puts the LO and its harmonics back on its pins. The pair's commutated DC current carries the LO onto the IF pins, and TAIL, which dips at every crossing of the switch gates, reaches RF_IN at twice the LO through Cgd of M1, G1 and C1. The LO buffer's last stage rises faster than it falls, so the gates cross near their high level and the dip stays shallow (doc/failures/lo2_leakage_at_rf_in.rst).
+
+The leakage bench reads the power delivered into the 50 ohm RF source resistor and the IF amplitudes by single-bin DFTs over 20 LO periods after 10 ns of settling, at reltol 1e-6, with the trim code at 0111. The project's rows hold each of the four RF_IN figures to -47 dBm, the receiver spurious emission limit from 1 to 12.75 GHz of the European standard for 2.4 GHz wideband transmission systems. The figures below come from `signoff sim signoff/pitmix.toml leakage --corner X` on this design (extracted). The IF amplitudes are peak values into the 1 pF loads, with the common mode taken as the mean of the two pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - LO at RF_IN, bare pin (dBm)
+     - -82.57
+     - -82.32
+     - -80.34
+   * - 2 LO at RF_IN, bare pin (dBm)
+     - -59.64
+     - -54.74
+     - -58.55
+   * - LO at RF_IN, behind the pad (dBm)
+     - -83.10
+     - -82.70
+     - -81.05
+   * - 2 LO at RF_IN, behind the pad (dBm)
+     - -59.24
+     - -54.15
+     - -58.29
+   * - largest empty bin at RF_IN, bare and pad (dBm)
+     - -121.3, -121.4
+     - -130.8, -130.6
+     - -106.8, -107.0
+   * - LO at the IF pins, differential (mV)
+     - 85.3
+     - 79.7
+     - 96.7
+   * - LO at the IF pins, common mode (mV)
+     - 0.16
+     - 0.10
+     - 0.22
+   * - 2 LO at the IF pins, differential (mV)
+     - 0.16
+     - 0.19
+     - 0.14
+   * - 2 LO at the IF pins, common mode (mV)
+     - 7.84
+     - 7.55
+     - 7.42
+
+The LO at RF_IN is set by the balance of the two LO phases and rises quickly when they leave antiphase, while the second harmonic hardly moves. The recorded sweep `make sweep-lophase` (doc/sweeps/lophase.txt, extracted) moves the phase of LO_N alone at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase error (degrees)
+     - LO, bare (dBm)
+     - LO, pad (dBm)
+     - 2 LO, bare (dBm)
+     - 2 LO, pad (dBm)
+   * - tt
+     - 0
+     - -82.57
+     - -83.09
+     - -59.64
+     - -59.24
+   * - tt
+     - 5
+     - -61.39
+     - -61.91
+     - -59.53
+     - -59.13
+   * - tt
+     - 10
+     - -54.99
+     - -55.50
+     - -59.16
+     - -58.76
+   * - ss
+     - 0
+     - -82.32
+     - -82.70
+     - -54.74
+     - -54.15
+   * - ss
+     - 5
+     - -62.67
+     - -63.03
+     - -54.72
+     - -54.13
+   * - ss
+     - 10
+     - -56.21
+     - -56.58
+     - -54.64
+     - -54.04
+   * - ff
+     - 0
+     - -80.34
+     - -81.05
+     - -58.55
+     - -58.29
+   * - ff
+     - 5
+     - -58.17
+     - -58.88
+     - -58.26
+     - -58.00
+   * - ff
+     - 10
+     - -51.80
+     - -52.51
+     - -57.39
+     - -57.13
+
+A run at reltol 1e-7 and a 5 ps step at tt reads the same four figures within 0.002 dB, and its empty bins stand where those of the reltol 1e-6 run do, near -121 dBm. Those bins therefore hold a residue of the circuit's own settling rather than the simulator's error. Every figure at RF_IN stands at least 26 dB over the largest empty bin of its run (ff, where the bins read -107 dBm).
+
 Noise figure
 ------------
 
-The DSB noise figure at a 1 MHz IF is an estimate of the model from `.noise` densities of the schematic cells, at the code that the model's own trim picks (model bench, CI).
+The DSB noise figure at a 1 MHz IF is an estimate of the model from `.noise` densities of the schematic cells, at the code that the model's own trim picks (model bench, `signoff sim` at each corner on the current LO buffer).
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +370,7 @@ The DSB noise figure at a 1 MHz IF is an estimate of the model from `.noise` den
      - 0.28
      - 0.40
    * - switches' thermal noise
-     - 0.14
+     - 0.15
      - 0.20
      - 0.16
    * - load and trim resistors
@@ -255,35 +379,35 @@ The DSB noise figure at a 1 MHz IF is an estimate of the model from `.noise` den
      - 0.24
    * - switches' flicker noise
      - 1.23
-     - 1.23
-     - 1.37
+     - 1.45
+     - 1.45
    * - Rb at the switch gates
-     - 0.95
-     - 0.97
-     - 0.97
+     - 0.94
+     - 1.15
+     - 1.02
    * - LO buffer
-     - 0.17
-     - 0.75
-     - 0.22
+     - 0.09
+     - 0.16
+     - 0.16
    * - DSB noise figure (dB), row at most 10
-     - 6.39
-     - 6.95
-     - 6.80
+     - 6.31
+     - 6.78
+     - 6.87
    * - model trim code
-     - 1010
+     - 1001
      - 1011
      - 0110
 
 The model trims on its own gains, one or two codes above the conversion bench's on the extracted core, because its code-0000 reading is higher. Its 20 MHz gain at the default code agrees with a conversion transient of the extracted core within the specification's 1 dB at every corner (row model_agreement, CI).
 
-At ss, 85 C and 1.62 V, which is not a corner of the rows, the model reads 8.4 dB (model bench run with `--at vdd=1.62 --at temp=85`, this release). The switches' own flicker noise and Rb set most of the figure at every corner. The first two LO buffer stages were enlarged for this row (doc/failures/lobuf_flicker_jitter_at_ss.rst).
+At ss, 85 C and 1.62 V, which is not a corner of the rows, the model read 8.4 dB on the LO buffer before its last stage changed (model bench run with `--at vdd=1.62 --at temp=85`, release 0.3), and this end was not run again. The switches' own flicker noise and Rb set most of the figure at every corner. The first two LO buffer stages were enlarged for this row (doc/failures/lobuf_flicker_jitter_at_ss.rst).
 
 .. image:: model_nf.png
 
 Linearity
 ---------
 
-IIP3 for two tones 1 MHz apart comes from the model (model bench, schematic cells): M1's Volterra kernels through the degenerated input, with its curvature taken under the pair at the LO's gate levels, and the pair with its output from the compression of their conversion at M1's current for -24 dBm. It reads -4.43 dBm at tt, -12.09 dBm at ss and -2.68 dBm at ff. At ss it misses the specification's -12 dBm by 0.09 dB and stands in signoff/pending, and the pair's headroom at 1.62 V sets it (-11.74 dBm from the pair alone).
+IIP3 for two tones 1 MHz apart comes from the model (model bench, schematic cells): M1's Volterra kernels through the degenerated input, with its curvature taken under the pair at the LO's gate levels, and the pair with its output from the compression of their conversion at M1's current for -24 dBm. It reads -4.25 dBm at tt, -11.31 dBm at ss and -2.47 dBm at ff (model bench, `signoff sim` at each corner on the current LO buffer). The pair's headroom at 1.62 V sets it at ss (-10.90 dBm from the pair alone). On the LO buffer of release 0.3 it read -12.09 dBm at ss, and the gates' higher crossing with the current buffer gave M1 the margin that closed the row (doc/failures/iip3_low_at_ss_hot_low_supply.rst).
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +415,7 @@ IIP3 for two tones 1 MHz apart comes from the model (model bench, schematic cell
    * - Two-tone transient (doc/sweeps/twotone.txt, extracted)
      - -30 dBm a tone
      - -24 dBm a tone
-     - model
+     - model (release 0.3)
    * - tt, 1.8 V, 27 C, code 1000
      - -4.79 dBm
      - -4.96 dBm
@@ -301,12 +425,12 @@ IIP3 for two tones 1 MHz apart comes from the model (model bench, schematic cell
      - -11.64 dBm
      - -12.20 dBm
 
-The transients ran at reltol 1e-6 over 1 us, on the LO buffer before its first stages grew (the model runs on the final buffer).
+The transients ran at reltol 1e-6 over 1 us, on the LO buffer before its first stages grew, and the model column is from release 0.3.
 
 Power and start-up
 ------------------
 
-The supply power at typical is 12.65 mW, of which the LO buffer takes about 6.2 mW (power bench, CI, and the buffer's block bench). The start-up bench ramps VDD with the LO running and times the settling of M1's gate bias, the switch gates, TAIL and the buffer amplitude. It reads 269 ns at tt, 526 ns at ss and 150 ns at ff against the specification's 1000 ns (startup bench, extracted, CI).
+The supply power at typical is 13.27 mW, of which the LO buffer takes about 6.8 mW (power bench, extracted core, and the buffer's block bench, schematic, both on the current buffer). The start-up bench ramps VDD with the LO running and times the settling of M1's gate bias, the switch gates, TAIL and the buffer amplitude. It reads 269 ns at tt, 526 ns at ss and 150 ns at ff against the specification's 1000 ns (startup bench, extracted, CI of release 0.3). On the current buffer it reads 526 ns again at ss, and tt and ff were not run again.
 
 Production trim
 ---------------
@@ -348,5 +472,6 @@ Limits of what was run
 - The LO buffer is a schematic with 20 fF of estimated route on each output. Its recorded LO sweep shows it stops switching below 0.2 V of LO at ss, -20 C and 1.62 V (doc/sweeps/lo.txt, doc/failures/lobuf_stops_at_low_lo_cold_ss.rst).
 - The noise figure and IIP3 are model figures on schematic cells. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 - The model's IIP3 was checked against two-tone transients at typical and at ss, 85 C and 1.62 V only, and those transients ran on the LO buffer before its first stages grew.
+- The LO leakage was read at the trim code 0111 and at the corners' own supply and temperature only, on a schematic LO buffer whose drawn routes and matching will move the LO at RF_IN.
 - The gain spread across corners is 2.08 dB against the specification's 2 dB and stays listed as unmet (doc/failures/gain_spread_extracted.rst).
 - Mismatch was run only for saturation_yield (30 samples at each temperature at ss and 1.62 V).

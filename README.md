@@ -35,7 +35,7 @@ Release 0.3 adds the model of gain, DSB noise figure and IIP3 (doc/model.rst), t
 | startup | at most 1000 ns | 526 ns worst | ss | extracted |
 | s11_core (drawn core alone) | at most -8 dB | -11.44 dB worst | ss | extracted |
 
-The trim points (1.8 V, 27 C, the chosen code) read 23.13 dB at tt (1000), 23.11 dB at ss (1001) and 23.11 dB at ff (0101). The model's IIP3 misses at ss by 0.09 dB, where the pair's headroom at 1.62 V sets it, and stands in signoff/pending (doc/failures/iip3_low_at_ss_hot_low_supply.rst). Two-tone transients on the extracted core read -4.8 dBm at typical and -10.4 dBm at ss, 85 C, 1.62 V (doc/sweeps/twotone.txt).
+The trim points (1.8 V, 27 C, the chosen code) read 23.13 dB at tt (1000), 23.11 dB at ss (1001) and 23.11 dB at ff (0101). In this run the model's IIP3 missed at ss by 0.09 dB, where the pair's headroom at 1.62 V sets it (doc/failures/iip3_low_at_ss_hot_low_supply.rst), and the LO buffer change below closed it. Two-tone transients on the extracted core read -4.8 dBm at typical and -10.4 dBm at ss, 85 C, 1.62 V (doc/sweeps/twotone.txt).
 
 The project's own rows, from the same run:
 
@@ -48,6 +48,17 @@ The project's own rows, from the same run:
 | tail_margin | at least 0.10 V | 0.194 V | tt | extracted |
 | lo_amplitude | at least 1.5 V_LO,min | 2.99 | tt | extracted |
 | lo_slope | at least 10 V/ns | 13.5 V/ns | tt | extracted |
+
+The LO that the cell puts back on its pins is read by the leakage bench with no RF tone (doc/datasheet.rst). Its four rows hold the LO and its second harmonic delivered into the 50 ohm RF source to -47 dBm, the receiver spurious emission limit from 1 to 12.75 GHz of the European standard for 2.4 GHz wideband transmission systems. They were added after the run above, together with three pull-up units on the LO buffer's last stage that the second harmonic needed at ss (doc/failures/lo2_leakage_at_rf_in.rst). Their figures come from `signoff sim signoff/pitmix.toml leakage --corner X` on the current design, each run taking 1.5 to 2 minutes.
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| lo_leakage_bare (Lg 8.5 nH) | at most -47 dBm | -82.57, -82.32, -80.34 dBm | tt, ss, ff | extracted |
+| lo2_leakage_bare | at most -47 dBm | -59.64, -54.74, -58.55 dBm | tt, ss, ff | extracted |
+| lo_leakage_pad (150 fF at RF_IN, Lg 6.5 nH) | at most -47 dBm | -83.10, -82.70, -81.05 dBm | tt, ss, ff | extracted |
+| lo2_leakage_pad | at most -47 dBm | -59.24, -54.15, -58.29 dBm | tt, ss, ff | extracted |
+
+The buffer change moved figures of the first table, read with `signoff sim` on the current design but not in a whole run: power 13.27 mW at tt, the tt trim point 23.06 dB (code 1000) and the tt ends 22.20 to 23.70 dB (extracted), the DSB noise figure 6.31, 6.78 and 6.87 dB and IIP3 -4.25, -11.31 and -2.47 dBm at tt, ss and ff (model). IIP3 now meets the specification at ss and left signoff/pending. The conversion bench at ss and ff, the agreement bench, the s11 benches and the mismatch run were not repeated on it.
 
 In the saturation_yield run the sample with the smallest margin on M1 keeps 0.118 V at -20 C and 0.100 V at 85 C (the row asks for 0.05 V). The core is 197.7 by 201.9 um (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
 
@@ -96,7 +107,7 @@ The sign-off is the `signoff` command, which the project needs and does not cont
 | `cells/` | the leaf cells as xschem schematics: pitmix_gm, pitmix_pair, pitmix_load, pitmix_bias, pitmix_lobuf; the load and the LO buffer are typed out by `cells/draw_schematics.py` |
 | `spice/` | the hand-written levels pitmix_core and pitmix, and the estimated LO routes |
 | `layout/` | the Magic scripts of the four core blocks and of the core, which read their sizes from the netlists |
-| `benches/` | the ngspice benches and their command drivers (conversion, headroom, start-up, the model and its agreement, the tester and the sweeps), the board fixture, and block benches under `benches/blocks/` |
+| `benches/` | the ngspice benches and their command drivers (conversion, headroom, start-up, LO leakage, the model and its agreement, the tester and the sweeps), the board fixture, and block benches under `benches/blocks/` |
 | `pitmix/` | the model, the trim procedure and the tester's procedure, the measurements and the netlist reader |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `doc/` | the datasheet, the model, the cells, the drawn core, the design review table, the crossings, the recorded sweeps under `doc/sweeps/` and the design failure notes |
@@ -108,5 +119,5 @@ The sign-off is the `signoff` command, which the project needs and does not cont
 
 ## Recorded sweeps
 
-Runs too long for CI are make targets whose tables are committed under doc/sweeps/ with their generator (benches/sweeps.py, benches/tester.py), failed points included: `make sweep-twotone` (two tones 1 MHz apart at typical and at ss, 85 C, 1.62 V, reltol 1e-6), `sweep-codes` (all 16 codes at ff, -20 C, 1.98 V and ss, 85 C, 1.62 V), `sweep-iref` (IREF 90 and 110 uA), `sweep-crossings` (resistors and capacitors against transistors), `sweep-lo` (LO from 0.1 to 0.6 V at every corner end), `sweep-if` (1 to 40 MHz), `make sweeps` for all of them, and `make tester-trim` (the tester's procedure at each corner). They run on the extracted core with the schematic LO buffer, and each table names the LO buffer netlist it read.
+Runs too long for CI are make targets whose tables are committed under doc/sweeps/ with their generator (benches/sweeps.py, benches/leakage.py, benches/tester.py), failed points included: `make sweep-twotone` (two tones 1 MHz apart at typical and at ss, 85 C, 1.62 V, reltol 1e-6), `sweep-codes` (all 16 codes at ff, -20 C, 1.98 V and ss, 85 C, 1.62 V), `sweep-iref` (IREF 90 and 110 uA), `sweep-crossings` (resistors and capacitors against transistors), `sweep-lo` (LO from 0.1 to 0.6 V at every corner end), `sweep-if` (1 to 40 MHz), `make sweeps` for all of these, `make sweep-lophase` (the LO phase error against the LO at RF_IN at every corner, benches/leakage.py, outside `make sweeps`), and `make tester-trim` (the tester's procedure at each corner). They run on the extracted core with the schematic LO buffer, and each table names the LO buffer netlist it read.
 
