@@ -253,7 +253,7 @@ The leakage bench reads the power delivered into the 50 ohm RF source resistor a
      - -54.74
      - -58.55
    * - LO at RF_IN, behind the pad (dBm)
-     - -83.10
+     - -83.09
      - -82.70
      - -81.05
    * - 2 LO at RF_IN, behind the pad (dBm)

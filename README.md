@@ -55,7 +55,7 @@ The LO that the cell puts back on its pins is read by the leakage bench with no 
 |---|---|---|---|---|
 | lo_leakage_bare (Lg 8.5 nH) | at most -47 dBm | -82.57, -82.32, -80.34 dBm | tt, ss, ff | extracted |
 | lo2_leakage_bare | at most -47 dBm | -59.64, -54.74, -58.55 dBm | tt, ss, ff | extracted |
-| lo_leakage_pad (150 fF at RF_IN, Lg 6.5 nH) | at most -47 dBm | -83.10, -82.70, -81.05 dBm | tt, ss, ff | extracted |
+| lo_leakage_pad (150 fF at RF_IN, Lg 6.5 nH) | at most -47 dBm | -83.09, -82.70, -81.05 dBm | tt, ss, ff | extracted |
 | lo2_leakage_pad | at most -47 dBm | -59.24, -54.15, -58.29 dBm | tt, ss, ff | extracted |
 
 The buffer change moved figures of the first table, read with `signoff sim` on the current design but not in a whole run: power 13.27 mW at tt, the tt trim point 23.06 dB (code 1000) and the tt ends 22.20 to 23.70 dB (extracted), the DSB noise figure 6.31, 6.78 and 6.87 dB and IIP3 -4.25, -11.31 and -2.47 dBm at tt, ss and ff (model). IIP3 now meets the specification at ss and left signoff/pending. The conversion bench at ss and ff, the agreement bench, the s11 benches and the mismatch run were not repeated on it.
