@@ -8,7 +8,7 @@ T {no termination on LO_P, LO_N: each pin sees CIN in
 series with the first gate (some 10 fF), so the 50 ohm
 source delivers nearly its open-circuit 0.4 V} -480 -330 0 0 0.2 0.2 {}
 T {every stage repeats one unit inverter (n 3.5/0.15, p 8/0.15 in two fingers)
-instead of widening it with nf, so all stages share one trip point and the
+instead of widening it with nf, so stages 1 to 3 share one trip point and the
 DC-coupled chain rests where RFBP, RFBN hold the first stage} 200 -330 0 0 0.2 0.2 {}
 T {RFBP, RFBN W 0.35 L 10, about 11 kohm: sets the DC
 point only. Kept low for its thermal noise (13 nV/rtHz)
@@ -18,6 +18,11 @@ against the first gate, so 0.38 V
 of the 0.4 V drive reaches it} -480 40 0 0 0.2 0.2 {}
 T {N chain: same sizes and reasons as the P
 chain, no coupling between the two} -480 330 0 0 0.2 0.2 {}
+T {MPUP, MPUN: 3 more pull-up units on stage 4, so LOB
+rises faster than it falls and the switch gates cross
+near their high level. TAIL then dips less at each
+crossing, and its 2 LO ripple, which reaches RF_IN
+through Cgd of M1, falls by 7 to 11 dB} 1000 -330 0 0 0.2 0.2 {}
 T {3 units: 5.1 um2 of gate. Against 1 unit the
 model's DSB noise figure at ss, -20 C and
 1.62 V falls from 13.6 to 6.9 dB (buffer term
@@ -50,9 +55,14 @@ C {devices/lab_pin.sym} -100 0 0 0 {name=l2 lab=IN1_P}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l3 lab=OUT1_P}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l4 lab=OUT2_P}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l5 lab=OUT3_P}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -100 0 0 {name=MPUP[2:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 -100 0 0 {name=l6 lab=OUT3_P}
+C {devices/lab_pin.sym} 1080 -70 0 1 {name=l7 lab=LOB_P}
+C {devices/lab_pin.sym} 1080 -130 0 1 {name=l8 lab=VDD}
+C {devices/lab_pin.sym} 1080 -100 0 1 {name=l9 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -260 480 3 0 {name=CINN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -100 360 0 0 {name=RFBN W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -140 360 0 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} -140 360 0 0 {name=l10 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MP1N[2:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 540 0 0 {name=MN1N[2:0] L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 420 0 0 {name=MP2N[2:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -61,10 +71,15 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 420 0 0 {name=MP3N[2:0] L=0.15 W=8 nf=2 mult=
 C {sky130_fd_pr/nfet_01v8.sym} 600 540 0 0 {name=MN3N[2:0] L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 900 420 0 0 {name=MP4N[4:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 900 540 0 0 {name=MN4N[4:0] L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -100 480 0 0 {name=l7 lab=IN1_N}
-C {devices/lab_pin.sym} 260 480 0 0 {name=l8 lab=OUT1_N}
-C {devices/lab_pin.sym} 560 480 0 0 {name=l9 lab=OUT2_N}
-C {devices/lab_pin.sym} 860 480 0 0 {name=l10 lab=OUT3_N}
+C {devices/lab_pin.sym} -100 480 0 0 {name=l11 lab=IN1_N}
+C {devices/lab_pin.sym} 260 480 0 0 {name=l12 lab=OUT1_N}
+C {devices/lab_pin.sym} 560 480 0 0 {name=l13 lab=OUT2_N}
+C {devices/lab_pin.sym} 860 480 0 0 {name=l14 lab=OUT3_N}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 380 0 0 {name=MPUN[2:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 380 0 0 {name=l15 lab=OUT3_N}
+C {devices/lab_pin.sym} 1080 410 0 1 {name=l16 lab=LOB_N}
+C {devices/lab_pin.sym} 1080 350 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 1080 380 0 1 {name=l18 lab=VDD}
 N -420 0 -290 0 {lab=LO_P}
 N -120 -120 -140 -120 {lab=VSS}
 N -230 0 -100 0 {lab=IN1_P}
