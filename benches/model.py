@@ -39,8 +39,9 @@ SAMPLES_PER_PERIOD = 2000
 GATE_SWEEP = 0.05
 PAIR_SWEEP = 1.2
 STAGE_LEVELS = 9
-# the large current of the compression run: M1's RF current at this incident level
-COMPRESSION_DBM = -24
+# the pair's conversion of one tone at TAIL: 100 uA and M1's RF current at these incident
+# levels, where the fit of the third and fifth order holds (doc/model.rst)
+COMPRESSION_DBM = (-38, -32, -26)
 
 R_LG = 2 * math.pi * F_RF * LG / Q_INDUCTOR
 R_LS = 2 * math.pi * F_RF * LS / Q_INDUCTOR
@@ -48,6 +49,99 @@ R_LS = 2 * math.pi * F_RF * LS / Q_INDUCTOR
 
 class BenchError(RuntimeError):
     pass
+
+
+# the drawn core's wiring
+
+CORE_BLOCKS = ("pitmix_gm", "pitmix_pair", "pitmix_load", "pitmix_bias")
+CORE_LEVEL = spice.ROOT / "spice/pitmix_core.spice"
+
+
+@dataclass
+class Wiring:
+    inside: dict          # cell -> [(net, net, farads)] in the cell's own net names
+    top: list             # [(net, net, farads)] between nets of the core level
+    left_out: float       # farads between nets of two different blocks
+
+
+def wiring(text):
+    """The wiring capacitances of the extracted pitmix_core, placed on the leaf cells' nets.
+
+    The extraction is flat, so a net inside block xNAME is xNAME_NET. A capacitor
+    between a block's inner net and a net of its own ports goes inside that block,
+    and one between two core-level nets goes on the bench's nets of those names.
+    The rest (two blocks' inner nets, nets that the schematic does not have) is
+    counted in left_out.
+    """
+    cells = netlist.parse(text)
+    core = cells.get("pitmix_core")
+    if core is None:
+        raise BenchError("the netlist holds no pitmix_core, whose extraction gives the wiring")
+    level = netlist.parse(CORE_LEVEL.read_text())["pitmix_core"]
+    top_nets = set(level.ports) | {n for inst in level.instances for n in inst.nodes}
+    owners = {}
+    for inst in level.instances:
+        if inst.cell not in cells:
+            raise BenchError(f"no subcircuit {inst.cell} in the cell netlists")
+        block = cells[inst.cell]
+        inner = {n for i in block.instances for n in i.nodes} - set(block.ports)
+        for net in inner:
+            owners[f"{inst.name}_{net}"] = (inst, net)
+
+    capacitors = []
+    for line in _subckt_lines(text, "pitmix_core")[1:-1]:
+        words = line.split()
+        if words[0][0].lower() == "c":
+            try:
+                capacitors.append((words[1].lower(), words[2].lower(), float(words[3])))
+            except (IndexError, ValueError):
+                raise BenchError(f"unparsed capacitor line {line!r}") from None
+    if not capacitors:
+        raise BenchError("the pitmix_core netlist holds no wiring capacitance; it must be the extraction")
+
+    result = Wiring(inside={inst.cell: [] for inst in level.instances}, top=[], left_out=0.0)
+    for a, b, farads in capacitors:
+        # nets that only the layout has, such as the joint of a resistor drawn in two pieces
+        if any(n not in top_nets and n not in owners for n in (a, b)):
+            result.left_out += farads
+            continue
+        if a in top_nets and b in top_nets:
+            result.top.append((a, b, farads))
+            continue
+        inst = next(owners[n][0] for n in (a, b) if n in owners)
+        local = []
+        for net in (a, b):
+            if net in owners and owners[net][0] is inst:
+                local.append(owners[net][1])
+            elif net in top_nets and net in inst.nodes:
+                local.append(cells[inst.cell].ports[inst.nodes.index(net)])
+        if len(local) == 2:
+            result.inside[inst.cell].append((local[0], local[1], farads))
+        else:
+            result.left_out += farads
+    return result
+
+
+def _capacitors(caps, prefix, rename=lambda n: n):
+    return [f"{prefix}{k} {rename(a)} {rename(b)} {farads:.6g}" for k, (a, b, farads) in enumerate(caps)]
+
+
+def drawn_variants(text, wires):
+    """The core's leaf cells with their share of the drawn wiring, named CELL_drawn."""
+    out = []
+    for cell in CORE_BLOCKS:
+        lines = _subckt_lines(text, cell)
+        head = lines[0].split()
+        head[1] = f"{cell}_drawn"
+        out += [" ".join(head)] + lines[1:-1] + _capacitors(wires.inside.get(cell, []), "cwire") + [lines[-1]]
+    return "\n".join(out) + "\n"
+
+
+def top_wiring(wires, nets):
+    """Core-level wiring between the given bench nets, VSS on the bench's ground."""
+    rename = {"vss": "0"}
+    chosen = [(a, b, f) for a, b, f in wires.top if rename.get(a, a) in nets and rename.get(b, b) in nets]
+    return "\n".join(_capacitors(chosen, "cwire_top", lambda n: rename.get(n, n))) + "\n"
 
 
 # probe variants of the pair and the buffer
@@ -65,13 +159,13 @@ def _is_mos(words):
     return any(w.lower().startswith("sky130_fd_pr__") and "fet" in w.lower() for w in words)
 
 
-def probe_variants(text):
+def probe_variants(text, pair_name="pitmix_pair"):
     """pitmix_pair_probe and pitmix_lobuf_probe: the cells with a series source point.
 
     The pair's switch gates and the buffer's first-stage gates come out as extra
     ports, so that a bench can put a source in series with them.
     """
-    pair = _subckt_lines(text, "pitmix_pair")
+    pair = _subckt_lines(text, pair_name)
     ports = [w.lower() for w in pair[0].split()[2:]]
     gates = {}
     body = []
@@ -138,6 +232,7 @@ class Setup:
     temp: float
     vdd: float
     trim_point: bool = False
+    wires: Wiring = None
 
 
 def _bits():
@@ -169,8 +264,12 @@ def _preamble(setup, title, sparse=False):
     return text
 
 
-def cell(code, lo_amp=0.0, gate_probe=0.0, buffer_probe=0.0, gate_ac=0, buffer_ac=0, tail_rf=0.0):
-    """The leaf cells joined as the macro, on the board: source, Lg and Ls, LO, IREF, 1 pF loads."""
+CELL_NETS = {"rf_in", "rf_ls", "tail", "vg", "vlo", "lob_p", "lob_n", "if_p", "if_n", "iref", "vdd", "0",
+             "trim0", "trim1", "trim2", "trim3"}
+
+
+def cell(wires, code, lo_amp=0.0, gate_probe=0.0, buffer_probe=0.0, gate_ac=0, buffer_ac=0, tail_rf=0.0):
+    """The leaf cells joined as the macro with the core's wiring, on the board: source, Lg and Ls, LO, IREF, 1 pF loads."""
     return f""".param code={code}
 vdd vdd 0 {{vdd}}
 vrf rf_src 0 dc 0
@@ -189,19 +288,19 @@ rref iref 0 1meg
 cifn if_n 0 1p
 itail 0 tail dc 0 sin(0 {tail_rf} {F_RF})
 
-xbias iref vg vlo vdd 0 pitmix_bias
-xgm rf_in rf_ls tail vg 0 pitmix_gm
+xbias iref vg vlo vdd 0 pitmix_bias_drawn
+xgm rf_in rf_ls tail vg 0 pitmix_gm_drawn
 xpair tail lob_p lob_n vlo pair_p pair_n 0 gp gp_device gn gn_device pitmix_pair_probe
 vgatep gp_device gp dc 0 ac {gate_ac} sin(0 {gate_probe} {F_NOISE})
 vgaten gn_device gn dc 0
 vmeterp pair_p if_p 0
 vmetern pair_n if_n 0
-xload if_p if_n trim0 trim1 trim2 trim3 vdd 0 pitmix_load
+xload if_p if_n trim0 trim1 trim2 trim3 vdd 0 pitmix_load_drawn
 xlobuf lo_p lo_n lob_p lob_n vdd 0 in1_p stage1_p in1_n stage1_n pitmix_lobuf_probe
 vbufp stage1_p in1_p dc 0 ac {buffer_ac} sin(0 {buffer_probe} {F_BUFFER_PROBE})
 vbufn stage1_n in1_n dc 0
 xwires lob_p lob_n 0 pitmix_wires
-"""
+""" + top_wiring(wires, CELL_NETS)
 
 
 def rest_deck(setup, devices):
@@ -211,7 +310,7 @@ def rest_deck(setup, devices):
         for q in ("id", "gm", "gmbs", "gds", "vgs", "vds", "vbs", "vdsat", "cgs", "cgso", "cgd", "cgdo"):
             lets.append(f"let {key}_{q} = {probe(devices, key, q)}")
     echoes = [l.split()[1] for l in lets] + ["v_tail", "v_vg", "v_vlo", "v_if_p", "v_if_n", "v_gp", "v_gn"]
-    deck = _preamble(setup, "operating point at the LO crossing") + cell(7) + f"""
+    deck = _preamble(setup, "operating point at the LO crossing") + cell(setup.wires, 7) + f"""
 .control
 op
 {chr(10).join(lets)}
@@ -238,7 +337,7 @@ vvg vg 0 dc {vg:.6f}
 vtl tail 0 dc {vtail:.6f}
 vls rf_ls 0 dc 0
 vin rf_in 0 dc 0 ac 1
-xgm rf_in rf_ls tail vg 0 pitmix_gm
+xgm rf_in rf_ls tail vg 0 pitmix_gm_drawn
 
 .control
 set wr_singlescale
@@ -275,8 +374,8 @@ cifn if_n 0 1p
 isinkp if_p 0 dc {side_current:.6g}
 isinkn if_n 0 dc {side_current:.6g}
 idiff if_n if_p dc 0 ac 1
-xload if_p if_n trim0 trim1 trim2 trim3 vdd 0 pitmix_load
-
+xload if_p if_n trim0 trim1 trim2 trim3 vdd 0 pitmix_load_drawn
+{top_wiring(setup.wires, {"if_p", "if_n", "vdd", "0"})}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -303,10 +402,11 @@ wrdata load_noise.txt onoise_spectrum
 def compression_deck(setup, tail_rf):
     """The pair, load and buffer with the LO running, converting an RF current at TAIL.
 
-    Two of these at a small and a large current give the compression of the pair and
-    its output; reltol 1e-5 keeps the simulator's error well below its 0.05 dB.
+    Four of these, from 100 uA to M1's current at -26 dBm, give the third order of the
+    pair and its output. At reltol 1e-5 the simulator's error stays well below the
+    0.01 dB that the pair compresses at the lowest of the three large levels.
     """
-    return _preamble(setup, "pair compression") + cell(7, lo_amp=LO_AMP, tail_rf=tail_rf) + f"""
+    return _preamble(setup, "pair compression") + cell(setup.wires, 7, lo_amp=LO_AMP, tail_rf=tail_rf) + f"""
 .option reltol=1e-5
 .control
 set wr_singlescale
@@ -325,7 +425,7 @@ def lo_deck(setup, devices, long):
     saves += [probe(devices, key, q) for key in ("m2", "m3") for q in ("gm", "gmbs", "gds")]
     stop = LONG_STOP if long else SHORT_STOP
     probes = dict(gate_probe=GATE_PROBE, buffer_probe=BUFFER_PROBE) if long else {}
-    return _preamble(setup, "LO running") + cell(7, lo_amp=LO_AMP, tail_rf=TAIL_RF, **probes) + f"""
+    return _preamble(setup, "LO running") + cell(setup.wires, 7, lo_amp=LO_AMP, tail_rf=TAIL_RF, **probes) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
@@ -382,7 +482,7 @@ wrdata stage_{k}.txt drain
 vvg vg 0 dc {vg:.6f}
 vls rf_ls 0 dc 0
 vin rf_in 0 dc 0
-xgm rf_in rf_ls tail vg 0 pitmix_gm
+xgm rf_in rf_ls tail vg 0 pitmix_gm_drawn
 vgatep gp_device 0 dc {{{vlo:.6f} + gate_level / 2}}
 vgaten gn_device 0 dc {{{vlo:.6f} - gate_level / 2}}
 vlo vlo 0 dc {vlo:.6f}
@@ -403,7 +503,7 @@ set wr_vecnames
 def noise_deck(setup, output, source, title, name):
     """.noise at the IF of the noise figure with every stage at its LO crossing bias."""
     ac = dict(gate_ac=1) if source == "vgatep" else dict(buffer_ac=1)
-    text = _preamble(setup, title, sparse=True) + cell(7, **ac)
+    text = _preamble(setup, title, sparse=True) + cell(setup.wires, 7, **ac)
     if source == "vgatep":
         # the buffer's own noise reaches the gates as timing, counted through its probe,
         # so here its outputs rest on quiet sources and only Rb and VLO remain
@@ -478,7 +578,7 @@ rls ls_b 0 {R_LS:.6g}
 vtl supply 0 dc {op['v_tail']:.6f}
 vsense supply tail 0
 hsense out 0 vsense 1
-xgm rf_in rf_ls tail vg 0 pitmix_gm
+xgm rf_in rf_ls tail vg 0 pitmix_gm_drawn
 
 .control
 op
@@ -691,8 +791,10 @@ def environment_setup(folder_name, trim_point):
 
 def prepare(setup):
     text = Path(setup.netlist).read_text()
-    variants, _ = probe_variants(text)
-    (setup.folder / "variants.spice").write_text(variants)
+    setup.wires = wiring(text)
+    drawn = drawn_variants(text, setup.wires)
+    probes, _ = probe_variants(text + drawn, "pitmix_pair_drawn")
+    (setup.folder / "variants.spice").write_text(drawn + probes)
     return text, device_names(text)
 
 
@@ -787,18 +889,21 @@ def main():
     a_m1 = model.iip3_source_amplitude(n, stage, omega, 2 * math.pi * TONE_SPACING)
     a_m1_alone = model.iip3_source_amplitude(n, b.device, omega, 2 * math.pi * TONE_SPACING)
 
-    # the pair and its output, from the compression of its conversion at a large current
-    g_m1 = abs(model.transconductance_eq_2_4(n, b.device.g1, omega))
-    large = g_m1 * 2 * math.sqrt(2 * model.RS * 1e-3 * 10 ** (COMPRESSION_DBM / 10))
-    converted = {}
-    for label, current in (("small", TAIL_RF), ("large", large)):
-        run(setup, compression_deck(setup, current), f"compression_{label}", [], outputs=["compression.txt"])
+    # the pair and its output, from its conversion of one tone at TAIL at several levels
+    i1, i3 = model.volterra_kernels(n, stage, omega, omega, -(omega + 2 * math.pi * TONE_SPACING))
+    g_m1 = abs(i1)
+    currents = [TAIL_RF] + [g_m1 * 2 * math.sqrt(2 * model.RS * 1e-3 * 10 ** (dbm / 10)) for dbm in COMPRESSION_DBM]
+    responses = []
+    for k, current in enumerate(currents):
+        run(setup, compression_deck(setup, current), f"compression_{k}", [], outputs=["compression.txt"])
         data = measure.read_wrdata(setup.folder / "compression.txt")
         carried = data["i(vmeterp)"] - data["i(vmetern)"]
-        converted[label] = abs(measure.tone(data["time"], carried, F_IF, SETTLE, IF_PERIODS)) / current
-    compression_db = 20 * math.log10(converted["large"] / converted["small"])
-    a_pair = model.compression_intercept(large, compression_db) / g_m1
-    a_total = 1 / math.sqrt(1 / a_m1 ** 2 + 1 / a_pair ** 2)
+        responses.append(measure.tone(data["time"], carried, F_IF, SETTLE, IF_PERIODS))
+    _, kappa, mu = model.cubic_response(currents, responses)
+    a_pair = 1 / math.sqrt(abs(kappa)) / g_m1
+    fifth_share = abs(mu) * currents[-1] ** 2 / abs(kappa)
+    a_total = model.cascade_intercept(i1, i3, kappa)
+    phase = math.degrees(np.angle(kappa * abs(i1) ** 2 / (0.75 * i3 / i1)))
 
     print(f"gain_db = {model.db20(model.incident_gain(gain_oc_if)):.4f}")
     print(f"gain_1mhz_db = {model.db20(model.incident_gain(gain_oc_noise)):.4f}")
@@ -825,7 +930,8 @@ def main():
     print(f"m1_g3_commutated = {stage.g3:.5g}")
     print(f"m1_g3_fixed_drain = {b.device.g3:.5g}")
     print(f"iip3_pair_dbm = {model.dbm_of_open_circuit_amplitude(a_pair):.4f}")
-    print(f"pair_compression_db = {compression_db:.4f}")
+    print(f"pair_fifth_share = {fifth_share:.4f}")
+    print(f"pair_against_m1_deg = {phase:.1f}")
     print(f"ct_ff = {n.ct * 1e15:.2f}")
     print(f"cgs_ff = {b.cgs * 1e15:.2f}")
     print(f"m1_gm_ms = {b.device.g1 * 1e3:.3f}")

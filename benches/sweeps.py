@@ -33,7 +33,13 @@ WINDOW = conversion.WINDOW_END - conversion.SETTLE
 # two tones 1 MHz apart: IF tones at 20 and 21 MHz, products at 19 and 22 MHz
 TONE_SPACING = 1e6
 TWO_TONE_WINDOW = 1e-6
-TWO_TONE_LEVELS = (-30.0, -24.0)
+TWO_TONE_LEVELS = (-36.0, -33.0, -30.0)
+TWO_TONE_ENDS = (("tt", 27, 1.8), ("ss", -20, 1.62), ("ss", 85, 1.62))
+# bins of the 1 us window that no product below the eleventh order reaches
+EMPTY_BINS = (12e6, 13e6, 14e6, 27e6, 28e6, 29e6)
+# the third order alone acts where the products rise 3 dB a dB within this and stand this far above the floor
+SLOPE_TOLERANCE = 0.1
+FLOOR_MARGIN_DB = 15.0
 
 
 @dataclass
@@ -50,6 +56,7 @@ class Point:
     level_dbm: float = None     # per-tone incident power of a two-tone point
     window: float = WINDOW
     rf_dbm: float = -40.0       # incident power of a one-tone point
+    reltol: float = 1e-4
 
     @property
     def f_if(self):
@@ -91,6 +98,42 @@ def products(t, v, f1, f2, start, span):
             raise ValueError(f"{span!r} s holds no whole number of periods at {freq!r} Hz")
         result.append(abs(measure.tone(t, v, freq, start, round(periods))))
     return tuple(result)
+
+
+def floor_v(t, v, start, span, bins=EMPTY_BINS):
+    """RMS of the peak amplitudes in bins where no product falls: the run's own floor."""
+    amplitudes = []
+    for freq in bins:
+        periods = freq * span
+        if not math.isclose(periods, round(periods), abs_tol=1e-6):
+            raise ValueError(f"{span!r} s holds no whole number of periods at {freq!r} Hz")
+        amplitudes.append(abs(measure.tone(t, v, freq, start, round(periods))))
+    return math.sqrt(sum(a * a for a in amplitudes) / len(amplitudes))
+
+
+def clean_intercept(readings):
+    """IIP3 where the third order alone acts, from readings at several tone levels.
+
+    readings holds (level_dbm, product_db, floor_db, iip3_dbm) a level, in any order.
+    Two neighbouring levels qualify when the product rises 3 dB a dB within
+    SLOPE_TOLERANCE between them and stands FLOOR_MARGIN_DB above the floor at
+    both. Returns (low level, high level, slope, IIP3 at the low level) of the
+    lowest pair that qualifies, or None.
+    """
+    rows = sorted(readings)
+    if len(rows) < 2:
+        raise ValueError("a slope needs readings at two or more levels")
+    for row in rows:
+        if len(row) != 4 or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in row):
+            raise ValueError(f"reading {row!r} is not four finite numbers")
+    if any(a[0] == b[0] for a, b in zip(rows, rows[1:])):
+        raise ValueError("two readings at one level")
+    for (level_a, product_a, floor_a, iip3_a), (level_b, product_b, floor_b, _) in zip(rows, rows[1:]):
+        slope = (product_b - product_a) / (level_b - level_a)
+        above = min(product_a - floor_a, product_b - floor_b)
+        if abs(slope - 3) <= SLOPE_TOLERANCE and above >= FLOOR_MARGIN_DB:
+            return level_a, level_b, slope, iip3_a
+    return None
 
 
 def iip3_dbm(level_dbm, fundamentals, products):
@@ -161,14 +204,14 @@ def deck(point, folder):
         rf_amp = 2 * incident_v(point.rf_dbm)
         fixture = ROOT / "benches/fixture.spice"
         # signoff runs the conversion deck at this tolerance
-        extra = ".option reltol=1e-4\n"
+        extra = f".option reltol={point.reltol:g}\n"
     else:
         rf_amp = 2 * incident_v(point.level_dbm)
         fixture = "fixture.spice"
         (folder / fixture).write_text(two_tone_fixture())
         extra = f".param f_rf2={F_RF + TONE_SPACING:.10g}\n"
         # the products sit near the simulator's own floor at reltol 1e-4
-        extra += ".option reltol=1e-6\n"
+        extra += f".option reltol={point.reltol:g}\n"
     includes = "\n".join(f".include {path}" for path in spice.macro_netlists(env))
     stop = conversion.SETTLE + point.window + 0.5e-9
     alter = "" if point.f_lo == F_LO else f"alterparam f_lo={point.f_lo:.10g}\nreset\n"
@@ -217,6 +260,7 @@ def figures(point, folder):
         a1, a2, low, high = products(t, diff, f1, f1 + TONE_SPACING, start, point.window)
         tone_v = incident_v(point.level_dbm)
         result.update(fund_1_v=a1, fund_2_v=a2, im3_low_v=low, im3_high_v=high,
+                      floor_v=floor_v(t, diff, start, point.window),
                       gain_db=trim.gain_db((a1 + a2) / 2, tone_v),
                       iip3_dbm=iip3_dbm(point.level_dbm, (a1, a2), (low, high)))
     else:
@@ -263,11 +307,8 @@ def end(corner, temp, vdd, **options):
 
 
 def twotone_points():
-    points = []
-    for corner, temp, vdd in (("tt", 27, 1.8), ("ss", 85, 1.62)):
-        for level in TWO_TONE_LEVELS:
-            points.append(end(corner, temp, vdd, level_dbm=level, f_lo=F_LO, window=TWO_TONE_WINDOW))
-    return points
+    return [end(corner, temp, vdd, level_dbm=level, window=TWO_TONE_WINDOW, reltol=1e-6)
+            for corner, temp, vdd in TWO_TONE_ENDS for level in TWO_TONE_LEVELS]
 
 
 def codes_points():
@@ -334,34 +375,42 @@ def table(rows, heads):
 
 def write_twotone(points, results):
     heads = ["process", "res", "cap", "temp", "vdd", "code", "tone_dbm", "gain_db", "fund_20M_v", "fund_21M_v",
-             "im3_19M_v", "im3_22M_v", "iip3_dbm", "if_cm_v", "lobuf", "points", "status"]
+             "im3_19M_v", "im3_22M_v", "floor_v", "iip3_dbm", "if_cm_v", "lobuf", "points", "status"]
 
     def figures_of(point, result):
         return ([number(result, "gain_db", 3)]
-                + [f"{result[k]:.4e}" for k in ("fund_1_v", "fund_2_v", "im3_low_v", "im3_high_v")]
+                + [f"{result[k]:.4e}" for k in ("fund_1_v", "fund_2_v", "im3_low_v", "im3_high_v", "floor_v")]
                 + [number(result, "iip3_dbm", 2), number(result, "if_cm_v", 4)])
 
     rows = gain_rows(points, results, heads, lambda p: [p.code, f"{p.level_dbm:g}"], figures_of)
     notes = [
         "# IIP3 a point: tone level + (mean fundamental - larger product) / 2, output powers in dB,",
         "# incident power a tone into 50 ohm; tones 2.450 and 2.451 GHz, LO 2.430 GHz, amplitudes peak differential",
-        f"# window {TWO_TONE_WINDOW * 1e6:g} us after {conversion.SETTLE * 1e9:g} ns of settling, 10 ps maximum step, reltol 1e-6",
+        f"# window {TWO_TONE_WINDOW * 1e6:g} us after {conversion.SETTLE * 1e9:g} ns of settling, 10 ps maximum step, "
+        f"reltol {points[0].reltol:g}",
+        "# floor_v: RMS of the bins at 12, 13, 14, 27, 28 and 29 MHz, which no product below the eleventh order reaches",
         f"# {TRIM_SOURCE}",
         "# points: accepted transient time points of the run",
     ]
-    slopes = []
-    for corner in dict.fromkeys(p.process for p in points):
-        pair = [(p, r) for p, r in zip(points, results) if p.process == corner and "failed" not in r]
-        if len(pair) == 2 and pair[0][1].get("lobuf") != pair[1][1].get("lobuf"):
-            slopes.append(f"# {corner}: no slope, the two levels ran on different LO buffer netlists")
-        elif len(pair) == 2:
-            (p1, r1), (p2, r2) = pair
-            rise = 20 * math.log10(max(r2["im3_low_v"], r2["im3_high_v"]) / max(r1["im3_low_v"], r1["im3_high_v"]))
-            slopes.append(f"# {corner}: the larger product rises {rise:.2f} dB for "
-                          f"{p2.level_dbm - p1.level_dbm:g} dB of input ({rise / (p2.level_dbm - p1.level_dbm):.2f} dB a dB)")
+    summary = []
+    for corner, temp, vdd in TWO_TONE_ENDS:
+        name = f"# {corner} {temp:g} C {vdd:g} V"
+        ran = [(p, r) for p, r in zip(points, results)
+               if (p.process, p.temp, p.vdd) == (corner, temp, vdd) and "failed" not in r]
+        if len({r.get("lobuf") for _, r in ran}) > 1:
+            summary.append(f"{name}: no slope, the levels ran on different LO buffer netlists")
+            continue
+        readings = [(p.level_dbm, 20 * math.log10(max(r["im3_low_v"], r["im3_high_v"])),
+                     20 * math.log10(r["floor_v"]), r["iip3_dbm"]) for p, r in ran]
+        for (la, pa, _, _), (lb, pb, _, _) in zip(sorted(readings), sorted(readings)[1:]):
+            summary.append(f"{name}: the larger product rises {(pb - pa) / (lb - la):.2f} dB a dB from {la:g} to {lb:g} dBm")
+        clean = clean_intercept(readings) if len(readings) >= 2 else None
+        if clean is None:
+            summary.append(f"{name}: no two levels where the third order alone acts")
         else:
-            slopes.append(f"# {corner}: no slope, a level has no figure")
-    return notes, heads, rows, slopes
+            summary.append(f"{name}: third order alone from {clean[0]:g} to {clean[1]:g} dBm "
+                           f"({clean[2]:.2f} dB a dB), IIP3 {clean[3]:.2f} dBm")
+    return notes, heads, rows, summary
 
 
 def gain_rows(points, results, heads, extra_columns, figures_of):

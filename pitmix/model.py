@@ -331,6 +331,50 @@ def compression_intercept(amplitude, gain_change_db):
     return amplitude * math.sqrt(20 / math.log(10) / abs(gain_change_db))
 
 
+def cubic_response(amplitudes, responses):
+    """c1, kappa and mu of a stage driven by one tone, from its response at several amplitudes.
+
+    With y = c1 x + c3 x^3 + c5 x^5 a tone of amplitude A gives the fundamental
+    c1 A (1 + kappa A^2 + mu A^4), where kappa = 3/4 c3/c1 and mu = 5/8 c5/c1.
+    A least-squares fit of response / A against A^2 and A^4 keeps the fifth order
+    out of kappa. The responses are phasors (complex), so kappa carries the phase
+    of the third-order term against the fundamental.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    responses = np.asarray(responses, dtype=complex)
+    if amplitudes.ndim != 1 or amplitudes.size < 3 or amplitudes.shape != responses.shape:
+        raise ModelError("the fit needs a response at each of three or more amplitudes")
+    _finite("amplitudes", amplitudes)
+    _finite("responses", responses)
+    if np.any(amplitudes <= 0) or np.unique(amplitudes).size != amplitudes.size:
+        raise ModelError("the amplitudes must be positive and all different")
+    if np.any(responses == 0):
+        raise ModelError("a response is zero")
+    squares = amplitudes ** 2
+    basis = np.column_stack([np.ones_like(squares), squares, squares ** 2]).astype(complex)
+    (c1, b, d), *_ = np.linalg.lstsq(basis, responses / amplitudes, rcond=None)
+    return c1, b / c1, d / c1
+
+
+def cascade_intercept(i1, i3, kappa):
+    """Open-circuit source amplitude at the intercept of M1 followed by the pair.
+
+    i1 and i3 are M1's kernels (the fundamental current a volt of source, and the
+    third-order current whose product is 3/4 i3 A^3), kappa the pair's
+    third-order term against its input current (cubic_response). Both products
+    are taken against the same fundamental and added with their phases.
+    """
+    _finite("i1", i1)
+    _finite("i3", i3)
+    _finite("kappa", kappa)
+    if i1 == 0:
+        raise ModelError("M1 has no fundamental")
+    total = 0.75 * i3 / i1 + kappa * abs(i1) ** 2
+    if total == 0:
+        return math.inf
+    return 1 / math.sqrt(abs(total))
+
+
 def dbm_of_open_circuit_amplitude(amplitude, rs=RS):
     """Incident (available) power of a source of this open-circuit peak amplitude."""
     return 10 * math.log10(amplitude ** 2 / (8 * rs) / 1e-3)

@@ -246,3 +246,69 @@ def test_compression_with_a_garbled_change_fails():
         model.compression_intercept(0.1, float("nan"))
     with pytest.raises(model.ModelError):
         model.compression_intercept(0.0, -0.1)
+
+
+# the pair's third order from several levels
+
+def one_tone(c1, c3, c5, amplitude):
+    """Fundamental of c1 x + c3 x^3 + c5 x^5 for a cosine of this amplitude, from samples."""
+    t = np.arange(4000) / 4000
+    x = amplitude * np.cos(2 * np.pi * t)
+    y = c1 * x + c3 * x ** 3 + c5 * x ** 5
+    return 2 * np.mean(y * np.exp(-2j * np.pi * t))
+
+
+def test_cubic_with_fifth_order_gives_the_cubic_intercept():
+    c1, c3, c5 = 1.0, -0.05, -0.02
+    amplitudes = np.array([0.05, 0.3, 0.6, 0.9])
+    responses = [one_tone(c1, c3, c5, a) for a in amplitudes]
+    fitted_c1, kappa, mu = model.cubic_response(amplitudes, responses)
+    assert fitted_c1 == pytest.approx(c1, rel=1e-6)
+    assert 1 / math.sqrt(abs(kappa)) == pytest.approx(math.sqrt(4 / 3 * abs(c1 / c3)), rel=1e-3)
+    assert mu.real == pytest.approx(5 / 8 * c5 / c1, rel=1e-3)
+    # the two-level compression reading takes the fifth order in
+    change = 20 * math.log10(abs(responses[-1]) / amplitudes[-1] / (abs(responses[0]) / amplitudes[0]))
+    assert model.compression_intercept(amplitudes[-1], change) < 0.9 * math.sqrt(4 / 3 * abs(c1 / c3))
+
+
+def test_cubic_response_in_either_order():
+    amplitudes = np.array([0.9, 0.05, 0.6, 0.3])
+    responses = [one_tone(2.0, -0.1, 0.0, a) for a in amplitudes]
+    _, kappa, _ = model.cubic_response(amplitudes, responses)
+    assert kappa.real == pytest.approx(0.75 * -0.1 / 2.0, rel=1e-6)
+
+
+def test_cubic_response_needs_three_good_levels():
+    with pytest.raises(model.ModelError):
+        model.cubic_response([0.1, 0.2], [0.1, 0.2])
+    with pytest.raises(model.ModelError):
+        model.cubic_response([0.1, 0.2, 0.2], [0.1, 0.2, 0.2])
+    with pytest.raises(model.ModelError):
+        model.cubic_response([0.1, 0.2, 0.3], [0.1, float("nan"), 0.3])
+    with pytest.raises(model.ModelError):
+        model.cubic_response([0.1, -0.2, 0.3], [0.1, 0.2, 0.3])
+
+
+def test_cascade_of_m1_alone_is_its_own_intercept():
+    network = matched_network()
+    device = model.Nonlinearity(GM, 0.0, -0.05)
+    i1, i3 = model.volterra_kernels(network, device, OMEGA, OMEGA, -OMEGA - 2 * math.pi * 1e6)
+    expected = model.iip3_source_amplitude(network, device, OMEGA, 2 * math.pi * 1e6)
+    assert model.cascade_intercept(i1, i3, 0.0) == pytest.approx(expected, rel=1e-6)
+
+
+def test_cascade_adds_products_with_their_phases():
+    i1, i3 = 0.02, -4e-3
+    m1_term = 0.75 * i3 / i1
+    same = model.cascade_intercept(i1, i3, m1_term / abs(i1) ** 2)
+    opposite = model.cascade_intercept(i1, i3, -m1_term / abs(i1) ** 2 / 2)
+    alone = model.cascade_intercept(i1, i3, 0.0)
+    assert same == pytest.approx(alone / math.sqrt(2), rel=1e-9)
+    assert opposite == pytest.approx(alone * math.sqrt(2), rel=1e-9)
+
+
+def test_cascade_with_garbled_terms_fails():
+    with pytest.raises(model.ModelError):
+        model.cascade_intercept(0.0, 1e-3, 0.1)
+    with pytest.raises(model.ModelError):
+        model.cascade_intercept(0.02, float("nan"), 0.1)

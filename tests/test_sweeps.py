@@ -171,3 +171,43 @@ def test_compression_point_refuses_garbled_input():
         sweeps.compression_point([-40, -40], [23.0, 22.0])
     with pytest.raises(ValueError):
         sweeps.compression_point([-40, -30, -20], [23.0, 22.0])
+
+
+# floor and the third order alone
+
+def test_floor_reads_the_empty_bins():
+    t = np.arange(0, 1.0105e-6, 10e-12)
+    v = 0.1 * np.cos(2 * np.pi * 20e6 * t) + 1e-5 * np.cos(2 * np.pi * 13e6 * t)
+    assert sweeps.floor_v(t, v, 10e-9, 1e-6) == pytest.approx(1e-5 / math.sqrt(6), rel=1e-3)
+
+
+def test_floor_needs_whole_periods():
+    t = np.arange(0, 1.0105e-6, 10e-12)
+    with pytest.raises(ValueError, match="whole number"):
+        sweeps.floor_v(t, np.cos(t), 10e-9, 0.95e-6)
+
+
+def test_clean_intercept_takes_the_lowest_clean_pair():
+    # product rising 3.0 from -36 to -33, 3.5 above; floor far below
+    readings = [(-36.0, -90.0, -130.0, -8.0), (-33.0, -81.0, -130.0, -8.1), (-30.0, -70.5, -130.0, -8.6)]
+    assert sweeps.clean_intercept(readings) == (-36.0, -33.0, 3.0, -8.0)
+    assert sweeps.clean_intercept(readings[::-1]) == (-36.0, -33.0, 3.0, -8.0)
+
+
+def test_clean_intercept_skips_products_near_the_floor():
+    readings = [(-36.0, -90.0, -100.0, -8.0), (-33.0, -81.0, -100.0, -8.1), (-30.0, -72.0, -100.0, -8.1)]
+    assert sweeps.clean_intercept(readings) == (-33.0, -30.0, 3.0, -8.1)
+
+
+def test_clean_intercept_none_when_higher_orders_act():
+    readings = [(-36.0, -90.0, -130.0, -8.0), (-33.0, -79.5, -130.0, -9.0)]
+    assert sweeps.clean_intercept(readings) is None
+
+
+def test_clean_intercept_refuses_garbled_readings():
+    with pytest.raises(ValueError):
+        sweeps.clean_intercept([(-36.0, -90.0, -130.0, -8.0)])
+    with pytest.raises(ValueError):
+        sweeps.clean_intercept([(-36.0, -90.0, -130.0, -8.0), (-33.0, float("nan"), -130.0, -8.0)])
+    with pytest.raises(ValueError):
+        sweeps.clean_intercept([(-36.0, -90.0, -130.0, -8.0), (-36.0, -81.0, -130.0, -8.0)])
