@@ -312,3 +312,57 @@ def test_cascade_with_garbled_terms_fails():
         model.cascade_intercept(0.0, 1e-3, 0.1)
     with pytest.raises(model.ModelError):
         model.cascade_intercept(0.02, float("nan"), 0.1)
+
+
+# the drawn core's wiring on the leaf cells
+
+CELLS = """.subckt pitmix_gm RF_IN RF_LS TAIL VG VSS
+XC1 RF_IN G1 sky130_fd_pr__cap_mim_m3_1 W=38 L=38
+XM1 TAIL G1 RF_LS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=110 nf=22
+.ends
+.subckt pitmix_pair TAIL LOB_P LOB_N VLO IF_P IF_N VSS
+XM2 IF_P GP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.2 W=7.2 nf=1
+XM3 IF_N GN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.2 W=7.2 nf=1
+.ends
+.subckt pitmix_load IF_P IF_N TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+XRLP IF_P VDD VSS sky130_fd_pr__res_high_po_5p73 L=11
+.ends
+.subckt pitmix_bias IREF VG VLO VDD VSS
+XM1R TR IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1
+.ends
+"""
+
+
+def extraction(capacitors):
+    lines = [".subckt pitmix_core RF_IN RF_LS LOB_P LOB_N IF_P IF_N IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS",
+             "X0 IF_P xpair_gp tail VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.2"]
+    lines += [f"Cw{k} {a} {b} {value}" for k, (a, b, value) in enumerate(capacitors)]
+    return "\n".join(lines + [".ends pitmix_core"]) + "\n" + CELLS
+
+
+def test_wiring_goes_inside_its_block_or_on_the_core_nets():
+    text = extraction([("IF_P", "xpair_gp", "65f"), ("xgm_g1", "VSS", "3.4e-14"), ("IF_P", "tail", "8.3e-14"),
+                       ("xpair_gp", "xgm_g1", "1e-15"), ("net_1_2", "VSS", "2e-15"), ("xpair_gn", "vg", "1e-15")])
+    wires = bench.wiring(text.replace("65f", "6.5e-14"))
+    assert wires.inside["pitmix_pair"] == [("if_p", "gp", 6.5e-14)]
+    assert wires.inside["pitmix_gm"] == [("g1", "vss", 3.4e-14)]
+    assert wires.top == [("if_p", "tail", 8.3e-14)]
+    # two blocks' inner nets, a net of the layout alone, a core net that the block has no port for
+    assert wires.left_out == pytest.approx(4e-15)
+
+
+def test_wiring_lands_in_the_drawn_variants_and_the_bench():
+    wires = bench.wiring(extraction([("IF_P", "xpair_gp", "6.5e-14"), ("IF_P", "VSS", "9.4e-14")]))
+    drawn = bench.drawn_variants(CELLS, wires)
+    assert ".subckt pitmix_pair_drawn" in drawn and "cwire0 if_p gp 6.5e-14" in drawn
+    assert "cwire_top0 if_p 0 9.4e-14" in bench.top_wiring(wires, {"if_p", "0"})
+    assert bench.top_wiring(wires, {"if_p"}).strip() == ""
+
+
+def test_wiring_needs_the_extraction():
+    with pytest.raises(bench.BenchError, match="no pitmix_core"):
+        bench.wiring(CELLS)
+    with pytest.raises(bench.BenchError, match="no wiring"):
+        bench.wiring(extraction([]))
+    with pytest.raises(bench.BenchError, match="unparsed"):
+        bench.wiring(extraction([("IF_P", "VSS", "lots")]))
