@@ -54,7 +54,7 @@ class Sheet:
 
     def place(self, symbol, x, y, props, rot=0, flip=0):
         self.parts.append(f"C {{{symbol}}} {x} {y} {rot} {flip} {{{props}}}")
-        table = PINS["res" if "res_high_po" in symbol else symbol]
+        table = PINS["res" if "/res_" in symbol else symbol]
         return {pin: transform(offset, x, y, rot, flip) for pin, offset in table.items()}
 
     def pin(self, kind, net, point, flip=0):
@@ -182,9 +182,12 @@ def lobuf():
 def load():
     sheet = Sheet(["IF_P", "IF_N", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VDD", "VSS"])
     sheet.text(-1400, -740, f"Drawn by {COMMAND}: edit the script, not this schematic.", 100)
-    sheet.text(-1060, -660, "RLP, RLN 700 ohm (5.73 x 11.0 um): 0.84 V of drop with the LO running on the "
-               "extracted core, near the low end of the window, which leaves the switches their drain "
-               "voltage at ss, 85 C and 1.62 V. Wide for matching and 0.21 mA/um of poly", 70)
+    sheet.text(-1060, -700, "RLP, RLN 700 ohm of n-diffusion (W 5, L 29.2 um, body on VSS): 0.84 V of drop "
+               "with the LO running on the extracted core, near the low end of the window, which leaves the "
+               "switches their drain voltage at ss, 85 C and 1.62 V. Its +1.42e-3 per K makes up part of "
+               "the fall of M1's gm with temperature, where res_high_po's +0.5e-3 did little, and its corner "
+               "spread of 10 percent is the kit's smallest. The kit's model of it has no voltage "
+               "coefficient.", 70)
     sheet.text(200, -660, "CP, CN 1.1 pF (23.3 um square): with the 1 pF next stage, 0.3 pF of pair drain "
                "and 0.3 pF of switch and poly parasitics a node holds 2.7 pF. Trimmed from 1.2 pF to keep "
                "60 MHz at res and cap high, 85 C.", 70)
@@ -212,8 +215,8 @@ def load():
         flip = int(sign > 0)
         sheet.pin("iopin", net, (1060 * sign, if_line), flip=1 - flip)
         sheet.rail(net, if_line, [1060 * sign, 920 * sign, 640 * sign, 480 * sign, 320 * sign])
-        load_resistor = sheet.place("sky130_fd_pr/res_high_po_5p73.sym", 480 * sign, -460,
-                                    resistor(f"RL{side}", "res_high_po_5p73", "11.0"), flip=flip)
+        load_resistor = sheet.place("sky130_fd_pr/res_generic_nd.sym", 480 * sign, -460,
+                                    resistor(f"RL{side}", "res_generic_nd", "29.2", "5"), flip=flip)
         sheet.wire("VDD", load_resistor["P"], (480 * sign, vdd_rail))
         sheet.wire(net, load_resistor["M"], (480 * sign, if_line))
         body_to_vss(sheet, load_resistor, sign)

@@ -146,13 +146,16 @@ foreach side {P N} {
 set unit_w [lindex $size([lindex $row(P) 0 0]) 0]
 set unit_pitch [expr {2 * $unit_w + $res_space}]
 
-set load_row [list [list DL0 [param XRLP l] VSS VSS] \
-    [list RLP [param XRLP l] VDD IF_P] [list RLN [param XRLN l] VDD IF_N] \
-    [list DL1 [param XRLN l] VSS VSS]]
+set load_row [list [list DL0 [param XRLP l] VSS VSS [param XRLP w]] \
+    [list RLP [param XRLP l] VDD IF_P [param XRLP w]] [list RLN [param XRLN l] VDD IF_N [param XRLN w]] \
+    [list DL1 [param XRLN l] VSS VSS [param XRLN w]]]
 foreach entry $load_row {
-    lassign $entry name length
-    set size($name) [make $name res_high_po_5p73 l $length guard 0]
+    lassign $entry name length top_node bottom_node width
+    set size($name) [make $name res_generic_nd w $width l $length guard 0]
 }
+
+# end contact rows of the n-diffusion generator, from the cell edge
+set load_head 0.46
 set load_pitch [expr {2 * [lindex $size(RLP) 0] + $res_space}]
 
 # RCP and RCN are drawn as two series halves, so that they fit the height of the trim rows
@@ -412,11 +415,11 @@ foreach entry $load_row {
         rect li [expr {$x - 0.5}] [expr {$top - 0.3}] [expr {$x + 0.5}] [expr {$load_units_top + $ring_gap + 0.085}]
         rect li [expr {$x - 0.5}] [expr {$bottom + 0.3}] [expr {$x + 0.5}] [expr {$gap_y - 0.085}]
     } else {
-        rect m1 [expr {$x - $hw + 0.04}] [expr {$top - 2.0}] [expr {$x + $hw - 0.04}] [expr {$height - 1.0}]
+        rect m1 [expr {$x - $hw + 0.04}] [expr {$top - $load_head}] [expr {$x + $hw - 0.04}] [expr {$height - 1.0}]
         set mirror [expr {$bottom_node eq "IF_P" ? -1 : 1}]
         set x_via [expr {$x + 0.5 * $mirror}]
-        via1 $x_via [expr {$bottom + 0.6}]
-        rect m2 [expr {$x_via - 0.2}] [expr {$gap_y + 1.0}] [expr {$x_via + 0.2}] [expr {$bottom + 0.8}]
+        via1 $x_via [expr {$bottom + $load_head / 2.0}]
+        rect m2 [expr {$x_via - 0.2}] [expr {$bottom + 0.1}] [expr {$x_via + 0.2}] [expr {$gap_y + 1.4}]
         rect m2 $x_via [expr {$gap_y + 1.0}] [expr {$mirror * $trunk_c}] [expr {$gap_y + 1.4}]
     }
     incr index
