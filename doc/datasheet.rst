@@ -340,7 +340,7 @@ The offsets were characterised at tt (`make tester-trim`, doc/sweeps/tester_trim
 Layout
 ------
 
-The drawn core is 206.6 by 202.7 um (doc/layout.rst), clean in Magic and KLayout DRC and matched by netgen (`signoff run signoff/pitmix_core.toml` after the bias's start-up change).
+The drawn core is 206.6 by 207.9 um (doc/layout.rst), clean in Magic and KLayout DRC and matched by netgen (`signoff run signoff/pitmix_core.toml` after the load went to n-diffusion).
 
 .. image:: layout.png
 

@@ -1,6 +1,6 @@
 # pitmix
 
-pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (sky130A) for the receive path of a low-IF Bluetooth radio. An inductively degenerated transistor M1, with an added gate-source capacitance Cadd that sets its noise match, converts the RF voltage into a current and feeds it straight into a current-commutating switch pair. The pair's drains drive fixed resistor loads with a 4-bit DC-free trim shunt between the outputs, which brings every part to one gain at production test. A CMOS LO buffer drives the pair, and a cascoded replica mirror biases M1 and the pair from a 100 uA reference. Lg and Ls are off-chip inductors with a Q of 10. The core (transconductor, pair, load and bias) is drawn, 206.6 by 202.7 um, and the LO buffer is still a schematic. The datasheet is doc/datasheet.rst.
+pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (sky130A) for the receive path of a low-IF Bluetooth radio. An inductively degenerated transistor M1, with an added gate-source capacitance Cadd that sets its noise match, converts the RF voltage into a current and feeds it straight into a current-commutating switch pair. The pair's drains drive fixed resistor loads with a 4-bit DC-free trim shunt between the outputs, which brings every part to one gain at production test. A CMOS LO buffer drives the pair, and a cascoded replica mirror biases M1 and the pair from a 100 uA reference. Lg and Ls are off-chip inductors with a Q of 10. The core (transconductor, pair, load and bias) is drawn, 206.6 by 207.9 um, and the LO buffer is still a schematic. The datasheet is doc/datasheet.rst.
 
 ```
  50 ohm  Lg (Q 10)                                                  VDD
@@ -49,7 +49,7 @@ The project's own rows, from the same run:
 | lo_amplitude | at least 1.5 V_LO,min | 2.99 | tt | extracted |
 | lo_slope | at least 10 V/ns | 13.5 V/ns | tt | extracted |
 
-In the saturation_yield run the sample with the smallest margin on M1 keeps 0.118 V at -20 C and 0.100 V at 85 C (the row asks for 0.05 V). The core is 206.6 by 202.7 um since the bias's start-up change (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
+In the saturation_yield run the sample with the smallest margin on M1 keeps 0.118 V at -20 C and 0.100 V at 85 C (the row asks for 0.05 V). The core is 206.6 by 207.9 um since the load went to n-diffusion (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
 
 The previous release's `.ci/run` took 1341 s on 8 cores on a clean clone. This release's clean-clone run took 3580 s, over the 30 minutes that CI aims at. The model bench's 1 us noise-transfer transient at each corner, the agreement bench and the Cadd fault, which reruns the model at every corner, come on top of the conversion, start-up and headroom benches (doc/failures/extracted_core_slow.rst).
 
