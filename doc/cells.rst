@@ -64,7 +64,49 @@ Each switch is 48 fingers of 7.2 um at L 0.2 um, 69 um2 of gate. L 0.2 rather th
 pitmix_load
 -----------
 
-RL is res_high_po 5.73 um wide and 11.0 um long (700 ohm), a drop of 0.84 V with the LO running on the extracted core (oppoint bench at tt), near the low end of the 0.80 to 0.95 V window so that the switches keep their drain voltage at ss, 85 C and 1.62 V. The trim shunt is built from one unit resistor of 7.45 kohm, so that the shunt conductance is linear in the code with x = 2 G_LSB RL of 0.046. The load bench `make block-load_tb BLOCKCELLS=pitmix_load` reads, at 20 MHz and tt, +2.31 dB at code 0000 and -2.07 dB at 1111 against 0111, and a largest step of 0.37 dB. The trim switches are 20, 40, 80 and 160 um in fingers of 10 um. In the whole cell the pair's output conductance during the LO crossings compresses that range to 3.93 dB between codes 0000 and 1111 (conversion bench, tt, extracted).
+RL is an n-diffusion resistor (res_generic_nd) 5 um wide and 29.2 um long, 700 ohm at tt, with its body on VSS. It drops 0.84 V with the LO running on the extracted core (oppoint bench at tt, 0.841 V), near the low end of the 0.80 to 0.95 V window so that the switches keep their drain voltage at ss, 85 C and 1.62 V. The trim shunt is built from one res_high_po unit resistor of 7.45 kohm, so that the shunt conductance is linear in the code with x = 2 G_LSB RL of 0.046. The load bench `make block-load_tb BLOCKCELLS=pitmix_load` reads, at 20 MHz and tt, +2.31 dB at code 0000 and -2.08 dB at 1111 against 0111, and a largest step of 0.37 dB. The trim switches are 20, 40, 80 and 160 um in fingers of 10 um. In the whole cell the pair's output conductance during the LO crossings compresses that range to 3.93 dB between codes 0000 and 1111 (conversion bench, tt, extracted).
+
+The load's material sets most of the gain's movement over temperature. At a fixed current, M1's gm at 2.2 mA falls by 15 percent at tt and 22 percent at ff from -20 to 85 C, and the degenerated input passes only part of that fall to the gain. A load that rises with temperature makes up part of the rest. n-diffusion has the largest first-order temperature coefficient of the kit's resistors (+1.42e-3 per K, against +0.5e-3 for res_high_po) and the smallest corner spread (120 ohm per square within 10 percent, against 13.8 percent for res_high_po and 15.7 percent for p-diffusion), so the slow corner keeps its headroom at 85 C and 1.62 V. Release 0.3 used res_high_po 5.73 um wide and 11.0 um long, with a gain spread of 2.06 dB over the corner ends.
+
+Note that the kit's model of res_generic_nd is a linear resistor with a junction diode from the body to each end. It has no voltage coefficient, so the figures below leave out any change of resistance with the IF voltage or with the reverse bias to the substrate.
+
+The conversion bench on the extracted core reads, at each corner's own trim point (1.8 V, 27 C) and at its supply and temperature ends, the following gains in dB, trimmed and at the default code 0111 (`signoff sim signoff/pitmix.toml conversion --corner X`, extracted, schematic LO buffer):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Trim point
+     - -20 C, 1.62 V
+     - -20 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 1001
+     - 22.89
+     - 22.82 (23.31)
+     - 23.29 (23.79)
+     - 22.19 (22.70)
+     - 22.90 (23.42)
+   * - ss
+     - 1001
+     - 22.94
+     - 22.75 (23.21)
+     - 23.35 (23.82)
+     - 21.96 (22.43)
+     - 22.98 (23.47)
+   * - ff
+     - 0111
+     - 22.90
+     - 22.88 (22.88)
+     - 23.43 (23.43)
+     - 21.87 (21.87)
+     - 22.57 (22.57)
+
+The trimmed gain spans 21.87 to 23.43 dB, a spread of 1.57 dB against 2.06 dB with res_high_po. About each corner's own trim point, the largest rise is +0.54 dB (ff, -20 C, 1.98 V) and the largest fall -1.03 dB (ff, 85 C, 1.62 V). Before trim the gain spans 21.87 to 23.82 dB.
+
+The other rows on the extracted core with this load read as follows. The oppoint bench at tt gives 0.742 V of trim gate drive and 0.192 V of tail margin, with 2.99 times V_LO,min of LO amplitude at 13.5 V/ns. Run at the supply and temperature ends of tt, ss and ff (the same bench with `--at`), the drop is lowest at ff, -20 C and 1.62 V (0.763 V), and so is the gate drive of an on trim switch, 0.631 V at 1.62 V and 0.643 V at 1.98 V, against 0.622 V and 0.633 V with res_high_po on the same bench. The trim_gate_drive row holds 0.65 V at tt only. Power at tt is 12.66 mW. S11 reads -15.25, -11.54 and -18.12 dB at tt, ss and ff. With IREF at 110 uA at ss, 85 C and 1.62 V, M1 keeps 0.175 V of margin and the switches 0.163 V. Every one of the 30 mismatch samples at ss and 1.62 V is saturated at both -20 and 85 C, and the least margin on M1 is 0.130 V and 0.109 V. At the crossings of doc/crossings.txt (load bench, schematic, 1.2 mA a side) the drop runs from 0.70 V (ss, low resistors, -20 C) to 1.01 V (ff, high resistors, 85 C), and the bandwidth at code 0000 stays at 66 MHz or more.
 
 pitmix_bias
 -----------
