@@ -1,6 +1,6 @@
 # pitmix
 
-pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (sky130A) for the receive path of a low-IF Bluetooth radio. An inductively degenerated transistor M1, with an added gate-source capacitance Cadd that sets its noise match, converts the RF voltage into a current and feeds it straight into a current-commutating switch pair. The pair's drains drive fixed resistor loads with a 4-bit DC-free trim shunt between the outputs, which brings every part to one gain at production test. A CMOS LO buffer drives the pair, and a cascoded replica mirror biases M1 and the pair from a 100 uA reference. Lg and Ls are off-chip inductors with a Q of 10. The core (transconductor, pair, load and bias) is drawn, 206.6 by 202.7 um, and the LO buffer is still a schematic. The datasheet is doc/datasheet.rst.
+pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (sky130A) for the receive path of a low-IF Bluetooth radio. An inductively degenerated transistor M1, with an added gate-source capacitance Cadd that sets its noise match, converts the RF voltage into a current and feeds it straight into a current-commutating switch pair. The pair's drains drive fixed resistor loads with a 4-bit DC-free trim shunt between the outputs, which brings every part to one gain at production test. A CMOS LO buffer drives the pair, and a cascoded replica mirror biases M1 and the pair from a 100 uA reference. Lg and Ls are off-chip inductors with a Q of 10. The core (transconductor, pair, load and bias) is drawn, 206.6 by 207.9 um, and the LO buffer is still a schematic. The datasheet is doc/datasheet.rst.
 
 ```
  50 ohm  Lg (Q 10)                                                  VDD
@@ -60,7 +60,7 @@ The LO that the cell puts back on its pins is read by the leakage bench with no 
 
 The buffer change moved figures of the first table, read with `signoff sim` on the current design but not in a whole run: power 13.27 mW at tt, the tt trim point 23.06 dB (code 1000) and the tt ends 22.20 to 23.70 dB (extracted), the DSB noise figure 6.31, 6.78 and 6.87 dB and IIP3 -4.25, -11.31 and -2.47 dBm at tt, ss and ff (model). IIP3 now meets the specification at ss and left signoff/pending. The conversion bench at ss and ff, the agreement bench, the s11 benches and the mismatch run were not repeated on it.
 
-In the saturation_yield run the sample with the smallest margin on M1 keeps 0.118 V at -20 C and 0.100 V at 85 C (the row asks for 0.05 V). The core is 206.6 by 202.7 um since the bias's start-up change (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
+In the saturation_yield run the sample with the smallest margin on M1 keeps 0.118 V at -20 C and 0.100 V at 85 C (the row asks for 0.05 V). The core is 206.6 by 207.9 um since the bias's start-up change and the n-diffusion load (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
 
 The previous release's `.ci/run` took 1341 s on 8 cores on a clean clone. This release's clean-clone run took 3580 s, over the 30 minutes that CI aims at. The model bench's 1 us noise-transfer transient at each corner, the agreement bench and the Cadd fault, which reruns the model at every corner, come on top of the conversion, start-up and headroom benches (doc/failures/extracted_core_slow.rst).
 
