@@ -104,7 +104,7 @@ The sign-off is the `signoff` command, which the project needs and does not cont
 
 | Path | Contents |
 |---|---|
-| `cells/` | the leaf cells as xschem schematics: pitmix_gm, pitmix_pair, pitmix_load, pitmix_bias, pitmix_lobuf; the load and the LO buffer are typed out by `cells/draw_schematics.py` |
+| `cells/` | the leaf cells as xschem schematics: pitmix_gm, pitmix_pair, pitmix_load, pitmix_bias, pitmix_lobuf |
 | `spice/` | the hand-written levels pitmix_core and pitmix, and the estimated LO routes |
 | `layout/` | the Magic scripts of the four core blocks and of the core, which read their sizes from the netlists |
 | `benches/` | the ngspice benches and their command drivers (conversion, headroom, start-up, the slow supply ramp, LO leakage, the model and its agreement, the tester and the sweeps), the board fixture, and block benches under `benches/blocks/` |
