@@ -889,9 +889,13 @@ def main():
     a_m1 = model.iip3_source_amplitude(n, stage, omega, 2 * math.pi * TONE_SPACING)
     a_m1_alone = model.iip3_source_amplitude(n, b.device, omega, 2 * math.pi * TONE_SPACING)
 
+    # M1's products below and above the tones, 2 f1 - f2 and 2 f2 - f1
+    upper = omega + 2 * math.pi * TONE_SPACING
+    products = {"low": model.volterra_kernels(n, stage, omega, omega, -upper),
+                "high": model.volterra_kernels(n, stage, upper, upper, -omega)}
+
     # the pair and its output, from its conversion of one tone at TAIL at several levels
-    i1, i3 = model.volterra_kernels(n, stage, omega, omega, -(omega + 2 * math.pi * TONE_SPACING))
-    g_m1 = abs(i1)
+    g_m1 = abs(products["low"][0])
     currents = [TAIL_RF] + [g_m1 * 2 * math.sqrt(2 * model.RS * 1e-3 * 10 ** (dbm / 10)) for dbm in COMPRESSION_DBM]
     responses = []
     for k, current in enumerate(currents):
@@ -902,7 +906,9 @@ def main():
     _, kappa, mu = model.cubic_response(currents, responses)
     a_pair = 1 / math.sqrt(abs(kappa)) / g_m1
     fifth_share = abs(mu) * currents[-1] ** 2 / abs(kappa)
-    a_total = model.cascade_intercept(i1, i3, kappa)
+    intercepts = {side: model.cascade_intercept(i1, i3, kappa) for side, (i1, i3) in products.items()}
+    a_total = min(intercepts.values())
+    i1, i3 = products["low"]
     phase = math.degrees(np.angle(kappa * abs(i1) ** 2 / (0.75 * i3 / i1)))
 
     print(f"gain_db = {model.db20(model.incident_gain(gain_oc_if)):.4f}")
@@ -925,6 +931,8 @@ def main():
     print(f"gate_transfer = {h_gate:.4f}")
     print(f"buffer_transfer = {h_buffer:.4f}")
     print(f"iip3_dbm = {model.dbm_of_open_circuit_amplitude(a_total):.4f}")
+    for side, amplitude in intercepts.items():
+        print(f"iip3_{side}_dbm = {model.dbm_of_open_circuit_amplitude(amplitude):.4f}")
     print(f"iip3_m1_dbm = {model.dbm_of_open_circuit_amplitude(a_m1):.4f}")
     print(f"iip3_m1_fixed_drain_dbm = {model.dbm_of_open_circuit_amplitude(a_m1_alone):.4f}")
     print(f"m1_g3_commutated = {stage.g3:.5g}")
