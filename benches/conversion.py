@@ -94,8 +94,12 @@ def main():
     low, high = trim.READ_CODES
     for c in (low, high):
         print(f"read_gain_c{c}_db = {trim.gain_db(if_amplitude(folder / f'read_{c}.txt'), INCIDENT_V):.4f}")
-    print(f"trim_point_gain_db = {trim.gain_db(if_amplitude(folder / 'trim_point.txt'), INCIDENT_V):.4f}")
-    print(f"gain_db = {trim.gain_db(if_amplitude(folder / end), INCIDENT_V):.4f}")
+    trim_point_gain = trim.gain_db(if_amplitude(folder / 'trim_point.txt'), INCIDENT_V)
+    gain = trim.gain_db(if_amplitude(folder / end), INCIDENT_V)
+    print(f"trim_point_gain_db = {trim_point_gain:.4f}")
+    print(f"gain_db = {gain:.4f}")
+    # this end against its own corner's trim point, for the measure of finding P2
+    print(f"trim_offset_db = {round(gain, 4) - round(trim_point_gain, 4):.4f}")
     print(f"gain_untrimmed_db = {trim.gain_db(if_amplitude(folder / 'end_default.txt'), INCIDENT_V):.4f}")
     print(f"trim_code = {code}")
     print(f"if_cm_v = {common_mode(folder / end):.4f}")

@@ -21,8 +21,8 @@ SOURCE = "extracted core, schematic LO buffer"
 LOBUF = ROOT / "build/xschem/pitmix_lobuf.spice"
 
 # codes the conversion bench picked in the last whole signoff run
-TRIMMED = {"tt": 8, "ss": 9, "ff": 5}
-TRIM_SOURCE = "trimmed codes tt 8, ss 9, ff 5, as the conversion bench picked them in the last whole signoff run"
+TRIMMED = {"tt": 8, "ss": 8, "ff": 6}
+TRIM_SOURCE = "trimmed codes tt 8, ss 8, ff 6, as the conversion bench picked them on this design (signoff sim, conversion bench, at each corner)"
 CORNERS = {"tt": ("nom", "nom"), "ss": ("high", "high"), "ff": ("low", "low")}
 
 F_LO = 2.43e9

@@ -6,6 +6,8 @@ The model (pitmix/model.py) computes the conversion gain, the DSB noise figure a
 Block simulations
 -----------------
 
+The bench lists pitmix_core beside the leaf cells and reads the wiring capacitance of its extraction. A capacitor between a block's inner net and one of that block's ports goes inside a copy of the block (pitmix_gm_drawn, pitmix_pair_drawn and so on), and one between two nets of the core level goes on the bench's nets of those names. Nets that only the layout has, such as the joint of a resistor drawn in two pieces, and capacitors between two blocks' inner nets are left out (about 8 fF in all, printed by the bench). Without this wiring the switch gates swung wider and crossed faster than on the drawn core, and the noise figure came out about 2 dB low (doc/failures/model_without_drawn_wiring.rst). The devices stay those of the schematic, so the model's figures are schematic figures with the drawn core's wiring capacitance.
+
 The leaf cells are joined at the top of each deck as in the macro, on the board of the conversion bench (50 ohm source, Lg 8.5 nH and Ls 0.9 nH with a Q of 10, LO sources of 0.4 V, 1 pF a pin). Two probe variants of the cells, written by the bench from the netlists that signoff lists, bring the switch gates and the buffer's first-stage gates out, so that a source can sit in series with them.
 
 .. list-table::
@@ -45,4 +47,8 @@ Eq. 3.16 as printed refers the IF terms to one sideband of source noise. The mod
 IIP3
 ----
 
-M1's third-order intercept comes from its Volterra kernels through the degenerated input, with the second-order term returning through the degeneration at the sum and difference frequencies. Its coefficients are fitted to M1's current under the pair at nine levels of the differential gate voltage and weighted by the commutation over the simulated gate waveform. The pair and its output are taken from the compression of their conversion of one tone at TAIL, at 100 uA and at M1's current for -24 dBm incident, which the intercept of a cubic gives. The two intercepts add in power.
+M1's third-order intercept comes from its Volterra kernels through the degenerated input, with the second-order term returning through the degeneration at the sum and difference frequencies. Its coefficients are fitted to M1's current under the pair at nine levels of the differential gate voltage and weighted by the commutation over the simulated gate waveform. The kernels are taken for both third-order products, 2 f1 - f2 below the tones and 2 f2 - f1 above them.
+
+The pair and its output are taken from their conversion of one tone at TAIL at four levels: 100 uA, and M1's RF current for -38, -32 and -26 dBm incident. The fundamental over the drive is fitted by least squares to c1 (1 + kappa A^2 + mu A^4), the fifth order kept apart (`cubic_response`), so kappa is the third-order term alone, with its phase against the fundamental. A model test pins this: a cubic plus a fifth-order term gives the cubic's intercept, while a two-level compression reading of the same curve would take the fifth order in (tests/test_model.py). M1's third-order kernel and the pair's kappa are then added as phasors against the same fundamental (`cascade_intercept`), for each product, and the lower of the two intercepts is the figure.
+
+The level was found from the transistors. Release 0.3 took the pair's term from the compression of one tone at M1's current for -24 dBm, where terms above the third order act: at ss, -20 C and 1.62 V a two-tone transient's IM3 rose 3.7 dB a dB from -30 to -24 dBm a tone, and the model read -12.09 dBm where the transistors gave -8.1 dBm at -30 dBm a tone and -10.7 dBm at -24 dBm (two-tone transients on the extracted core of release 0.3). The two-tone sweep (`make sweep-twotone`, doc/sweeps/twotone.txt, extracted) runs tt and both ss ends at -36, -33 and -30 dBm a tone and prints the IM3 slope between levels; the model is compared with the sweep's intercept at the levels where that slope is 3.0 within 0.1. The fit's top level, -26 dBm, lies above them so that the fifth order has a lever, and the bench prints the fifth order's share of the third at that level (`pair_fifth_share`).
