@@ -59,8 +59,7 @@ def main():
     text, devices = model_bench.prepare(setup)
     blocks = model_bench.blocks(setup, text, devices, long=False)
     load = model_bench.load(setup, CODE, blocks.m1["m1_id"] / 2)
-    z_side = model_bench.side_impedance(load.z_if, blocks.output_conductance)
-    predicted = model_bench.incident_gain_db(blocks, z_side)
+    predicted = model_bench.incident_gain_db(blocks, load.z_if)
 
     print(f"transistor_gain_db = {transistors:.4f}")
     print(f"model_gain_db = {predicted:.4f}")

@@ -330,7 +330,8 @@ let v_gn = v(gn)
 
 def gm_deck(setup, devices, vg, vtail):
     """The gm block alone at the mean TAIL of the running LO: M1, Ct, C1 and R_A, M1's curvature."""
-    lets = [f"let m1_{q} = {probe(devices, 'm1', q)}" for q in ("id", "gm", "gmbs", "gds", "cgs", "cgso", "vdsat", "vgs", "vds", "vbs")]
+    lets = [f"let m1_{q} = {probe(devices, 'm1', q)}"
+            for q in ("id", "gm", "gmbs", "gds", "cgs", "cgso", "cgd", "cgdo", "cgb", "cgbo", "vdsat", "vgs", "vds", "vbs")]
     echoes = "\n".join(f'echo "{l.split()[1]} = $&{l.split()[1]}"' for l in lets)
     return _preamble(setup, "gm block") + f"""
 vvg vg 0 dc {vg:.6f}
@@ -674,14 +675,17 @@ def blocks(setup, text, devices, long):
 
     # M1 at the mean TAIL of the running LO
     m1 = run(setup, gm_deck(setup, devices, op["v_vg"], mean_tail), "gm",
-             ["m1_id", "m1_gm", "m1_gmbs", "m1_gds", "m1_cgs", "m1_cgso", "m1_vdsat", "m1_vgs", "m1_vds",
-              "m1_vbs", "y_gate_re", "y_gate_im", "z_c1_re", "z_c1_im"],
+             ["m1_id", "m1_gm", "m1_gmbs", "m1_gds", "m1_cgs", "m1_cgso", "m1_cgd", "m1_cgdo", "m1_cgb",
+              "m1_cgbo", "m1_vdsat", "m1_vgs", "m1_vds", "m1_vbs", "y_gate_re", "y_gate_im", "z_c1_re", "z_c1_im"],
              outputs=["gate_sweep.txt"])
     m1["v_tail"] = mean_tail
     omega = 2 * math.pi * F_RF
+    # the AC run grounds RF_LS, so its gate capacitance holds the gate-drain and
+    # gate-bulk parts too; in the stage these go to AC ground, not to the source
+    c_gg = -m1["m1_cgd"] + m1["m1_cgdo"] - m1["m1_cgb"] + m1["m1_cgbo"]
     network = model.InputNetwork(rs=model.RS, lg=LG, r_lg=R_LG, c1=-1 / (omega * m1["z_c1_im"]),
-                                 r_c1=m1["z_c1_re"], ra=1 / m1["y_gate_re"], ct=m1["y_gate_im"] / omega,
-                                 ls=LS, r_ls=R_LS)
+                                 r_c1=m1["z_c1_re"], ra=1 / m1["y_gate_re"], ct=m1["y_gate_im"] / omega - c_gg,
+                                 ls=LS, r_ls=R_LS, c_gg=c_gg)
     sweep = measure.read_wrdata(setup.folder / "gate_sweep.txt")
     coefficients = polynomial(sweep["v-sweep"], sweep["drain"], 5, op["v_vg"])
     device = model.Nonlinearity(g1=coefficients[1], g2=coefficients[2], g3=coefficients[3])
@@ -746,17 +750,19 @@ def load(setup, code, side_current):
 
 
 def side_impedance(z_load, output_conductance):
-    """Load per side with the switches' mean output conductance across it."""
+    """Load per side with the switches' mean output conductance across it, as the IF noise sources see it."""
     return 1 / (1 / z_load + output_conductance)
 
 
-def open_circuit_gain(b, z_side):
+def open_circuit_gain(b, z_load):
+    """Eq. 3.2 with the load alone: G_Par is read with the load in place, so it
+    already holds the current that the pair's output conductance takes back."""
     g_m1 = model.transconductance_eq_2_4(b.network, b.device.g1, 2 * math.pi * F_RF)
-    return model.conversion_gain_eq_3_2(g_m1, b.g_pair, z_side)
+    return model.conversion_gain_eq_3_2(g_m1, b.g_pair, z_load)
 
 
-def incident_gain_db(b, z_side):
-    return model.db20(model.incident_gain(open_circuit_gain(b, z_side)))
+def incident_gain_db(b, z_load):
+    return model.db20(model.incident_gain(open_circuit_gain(b, z_load)))
 
 
 def model_trim_code(setup, text, devices):
@@ -765,7 +771,7 @@ def model_trim_code(setup, text, devices):
     side = b.m1["m1_id"] / 2
     readings = {}
     for code in trim.READ_CODES:
-        z = side_impedance(load(setup, code, side).z_if, b.output_conductance)
+        z = load(setup, code, side).z_if
         readings[code] = model.incident_gain(open_circuit_gain(b, z)) * INCIDENT_V
     code, _, _ = trim.choose_code(readings, INCIDENT_V, trim.TARGET_GAIN_DB)
     return code, readings
@@ -814,8 +820,7 @@ def main():
     temp_ratio = temp_k / model.T0
     side = b.m1["m1_id"] / 2
     loads = {c: load(setup, c, side) for c in sorted({code, 7})}
-    z_if = side_impedance(loads[code].z_if, b.output_conductance)
-    gain_oc_if = open_circuit_gain(b, z_if)
+    gain_oc_if = open_circuit_gain(b, loads[code].z_if)
 
     # device noise
     noise = run(setup, devices_deck(setup, text, devices, {**b.op, **b.m1}), "devices",
@@ -860,7 +865,7 @@ def main():
         "gate_resistors": gate_psd * h_gate ** 2,
         "lo_buffer": buffer_psd * h_buffer ** 2,
     }
-    gain_oc = np.array([open_circuit_gain(b, z) for z in z_side])
+    gain_oc = np.array([open_circuit_gain(b, z) for z in loads[code].z])
     source = 2 * 4 * model.BOLTZMANN * model.T0 * model.RS * gain_oc ** 2
     f_dsb = np.array([model.f_dsb_eq_3_16(f_m1, f_r, f_ra, sum(t[i] for t in terms.values()), gain_oc[i])
                       for i in range(len(frequency))])
@@ -913,8 +918,7 @@ def main():
 
     print(f"gain_db = {model.db20(model.incident_gain(gain_oc_if)):.4f}")
     print(f"gain_1mhz_db = {model.db20(model.incident_gain(gain_oc_noise)):.4f}")
-    z7 = side_impedance(loads[7].z_if, b.output_conductance)
-    print(f"gain_default_db = {incident_gain_db(b, z7):.4f}")
+    print(f"gain_default_db = {incident_gain_db(b, loads[7].z_if):.4f}")
     print(f"nf_dsb_db = {model.db10(f_dsb[at]):.4f}")
     print(f"nf_front_db = {model.db10(f_m1 + f_r - 1 + f_ra):.4f}")
     print(f"f_m1 = {f_m1:.4f}")

@@ -151,3 +151,68 @@ Review of releases 0.2 and 0.3
      - misses the s11 row behind a pad
      - The pin table gives Lg 6.5 nH behind a pad, 8.5 nH without.
      - the project row s11_pad at every corner, and the locked s11 row without a pad
+
+Review of the plan for release 0.4
+----------------------------------
+
+The order of release 0.4 carried five cases read at review on the extracted core (Q1 to Q5), and a second reading of that order found five more (V1 to V5). Each row gives the case, what it would cost, what was done, and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The model's pair term came from the compression of one tone at M1's current for -24 dBm, where terms above the third order act, so it read -12.09 dBm of IIP3 at ss where two-tone transients on transistors gave -8.1 dBm at -30 dBm a tone.
+     - misses the iip3 row while the circuit meets it
+     - The pair's response is fitted at several M1 currents as a cubic with a fifth-order term apart, and its third order is added to M1's Volterra products with its phase, for both products; the lower intercept is reported. doc/model.rst says how the level was found.
+     - iip3 at every corner (model bench), tests/test_model.py::test_cubic_with_fifth_order_gives_the_cubic_intercept, and `make sweep-twotone` (doc/sweeps/twotone.txt)
+   * - Q2
+     - gain_spread_db read 2.06 dB: the largest rise of an end above its trim point was +0.80 dB and the largest fall -1.26 dB, both at ff.
+     - misses gain_spread_db
+     - The load moved to n-diffusion, whose temperature coefficient offsets part of M1's fall in gm at a fixed current and whose corner spread keeps the slow corner's headroom; the other levers are recorded in doc/failures/gain_spread_levers.rst.
+     - gain_spread_db (conversion bench at every corner end, extracted) and the P2 goal gain_spread_p2_db, with the trim offset printed by every conversion run
+   * - Q3
+     - The tester's procedure picked 1010 at ss where the conversion bench picks 1001, because its two readings at one tester IF cannot see the application's 20 MHz pole.
+     - misses the spread row in production
+     - A third reading, code 0000 at a 20 MHz tester IF, sees the pole; the procedure's cases come from `make tester-trim` on the final load.
+     - tests/test_tester.py on the recorded cases (doc/sweeps/tester_trim.txt), misses listed there
+   * - Q4
+     - On a slow supply ramp the mirror stayed in a low-current state until VDD reached about 1.58 V at tt; at ss, -20 C it started only after the supply had settled at 1.62 V.
+     - a part that may not start
+     - LVT PMOS mirror at L 1 with the mirror output 6 percent narrower, and a 16 um LVT start-up device (doc/failures/bias_slow_ramp_start.rst).
+     - ramp_start at every corner and ramp_start_samples on mismatch samples at ss, -20 C (ramp bench, extracted)
+   * - Q5
+     - The second LO harmonic at RF_IN was -49.9 dBm, 2.9 dB inside the receiver spurious-emission limit of -47 dBm, and the IF pins carry the LO.
+     - costs margin at the integrator's pad
+     - Three more pull-up units on the LO buffer's last stage, so that the switch gates cross near their high level and TAIL's 2 LO ripple falls (doc/failures/lo2_leakage_at_rf_in.rst); rows at every corner on the bare pin and behind the pad.
+     - lo_leakage_bare, lo2_leakage_bare, lo_leakage_pad and lo2_leakage_pad (leakage bench, every corner), `make sweep-lophase` (doc/sweeps/lophase.txt) and the datasheet's LO at the IF pins
+   * - V1
+     - A tester correction keyed to the two readings cannot follow the load's R and C: their span is 4.16 to 4.19 dB at every corner, and their level moves with IREF and gm, which leave the offsets alone.
+     - misses the spread row in production
+     - As Q3, with cases at tt with resistors and capacitors high and low and with IREF at 90 and 110 uA.
+     - tests/test_tester.py on those seven cases
+   * - V2
+     - A cross-corner spread target of 1.8 dB credits three trim points that happen to agree, and leaves too little for a trim step and the tester's error.
+     - costs margin
+     - The row stays at 2 dB, and the P2 measure is printed beside it with 1.5 dB as the aim.
+     - gain_spread_db and gain_spread_p2_db (signoff/pending while it misses the aim)
+   * - V3
+     - A DC-free shunt with a positive temperature coefficient is too weak a lever for the spread, and the supply term at ff is the switches' drain voltage, not the LO buffer.
+     - sends the design the wrong way
+     - The decomposition was rerun on the L 0.2 switches, and the levers tried were the load's material, the bias's split, M1's inversion level and the coupling capacitors (doc/failures/gain_spread_levers.rst).
+     - the attempts' figures in doc/failures/gain_spread_levers.rst
+   * - V4
+     - A check of the model against two tones at -30 dBm at ss still holds fifth-order terms (IM3 slope 3.7 a dB), and a check at ss, -20 C alone drops the point with the least headroom.
+     - misses model agreement on IIP3
+     - The model is compared at tone levels where the transients' IM3 slope is 3.0 within 0.1, at tt and at both ss ends; the input 1 dB compression point gets its criterion of -20 dBm.
+     - `make sweep-twotone` and `make sweep-compression` (doc/sweeps/twotone.txt and compression.txt)
+   * - V5
+     - A slow-ramp row that may be listed lets a part ship that does not start on a supply that settles at 1.62 V.
+     - blocks the product
+     - The row must be met at every corner and every mismatch sample.
+     - ramp_start and ramp_start_samples, met

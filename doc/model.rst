@@ -35,7 +35,7 @@ The leaf cells are joined at the top of each deck as in the macro, on the board 
 Gain
 ----
 
-G_M1 of eq. 2.4 is solved on the two nodes G1 and RF_LS with C1 and R_A in place, and the model's gain against the incident voltage is twice G_M1 times the pair's simulated conversion times the load per side, with the switches' conductance across it (eq. 3.2). With gm equal to omega Ct, RL equal to Rs and ideal switches it gives -3.92 dB (tests/test_model.py). At 1.8 V and 27 C the model runs the trim procedure of pitmix/trim.py on its own gains at codes 0000 and 1111, and the corner's figures are taken at the code that it picks.
+G_M1 of eq. 2.4 is solved on the two nodes G1 and RF_LS with C1 and R_A in place. Ct between gate and source is the gate admittance of the gm block's AC run less M1's gate-drain and gate-bulk capacitances (its own operating point), which go from the gate to AC ground beside R_A, because the drain sits on the pair's low TAIL impedance and the bulk on VSS. The model's gain against the incident voltage is twice G_M1 times the pair's simulated conversion times the load per side (eq. 3.2). The pair's conversion is read with the load in place, so it already holds the current that the switches' conductance across the IF takes back; the gain takes the load alone, and the switches' conductance appears only where the IF noise sources see it. With gm equal to omega Ct, RL equal to Rs and ideal switches it gives -3.92 dB (tests/test_model.py). At 1.8 V and 27 C the model runs the trim procedure of pitmix/trim.py on its own gains at codes 0000 and 1111, and the corner's figures are taken at the code that it picks.
 
 Noise figure
 ------------

@@ -36,8 +36,10 @@ def _finite(name, value):
 class InputNetwork:
     """The source, Lg, C1, R_A and Ls around M1, and M1's Ct and gm.
 
-    ct is the capacitance that the gate node sees to the source and to AC ground
-    in the gm block's own AC run (Cgs plus Cadd plus the overlaps and wiring).
+    ct is the capacitance from the gate node to the source (Cgs plus Cadd plus
+    the source overlap and wiring), and c_gg the part of the gate's capacitance
+    that goes to AC ground instead: gate-drain with the drain held by the pair,
+    and gate-bulk. The gm block's own AC run, with RF_LS grounded, sees their sum.
     """
     rs: float
     lg: float
@@ -49,11 +51,12 @@ class InputNetwork:
     ls: float
     r_ls: float
     rg: float = 0.0
+    c_gg: float = 0.0
 
     def __post_init__(self):
         for name in ("rs", "lg", "r_lg", "c1", "ra", "ct", "ls", "r_ls"):
             _positive(name, getattr(self, name))
-        for name in ("r_c1", "rg"):
+        for name in ("r_c1", "rg", "c_gg"):
             _finite(name, getattr(self, name))
 
     def source_branch(self, omega):
@@ -66,14 +69,15 @@ class InputNetwork:
     def loop(self, omega):
         """A and B of v_source = A v_gs + B i_d, from the two nodes G1 and RF_LS.
 
-        Without R_A this is eq. 2.4's loop, A = 1 + (Z_s + Z_Lg + Z_Ls) / Z_Ct and
-        B = Z_Ls. A negative frequency gives the conjugates.
+        Without R_A and c_gg this is eq. 2.4's loop, A = 1 + (Z_s + Z_Lg + Z_Ls) / Z_Ct
+        and B = Z_Ls. R_A and c_gg shunt the gate to AC ground. A negative
+        frequency gives the conjugates.
         """
         if omega == 0:
             raise ModelError("the loop has no finite A at DC, where C1 blocks the source")
         w = abs(omega)
         y_s = 1 / self.source_branch(w)
-        y_a = 1 / self.ra
+        y_a = 1 / self.ra + 1j * w * self.c_gg
         y_t = 1j * w * self.ct
         y_l = 1 / self.degeneration(w)
         det = (y_s + y_a + y_t) * (y_t + y_l) - y_t ** 2

@@ -60,6 +60,28 @@ def test_loss_in_the_inductors_lowers_the_gain():
     assert lossy / lossless == pytest.approx(100 / 150, rel=1e-6)
 
 
+def test_gate_capacitance_to_ground_solves_the_two_nodes():
+    """c_gg from the gate to AC ground, against a nodal solution of gate and source."""
+    network = matched_network(ra=2e3, r_lg=5.0, r_ls=1.0)
+    network.ct, network.c_gg = 0.9 * CT, 0.1 * CT
+    w = OMEGA
+    y_s = 1 / network.source_branch(w)
+    y_l = 1 / network.degeneration(w)
+    y_t, y_g = 1j * w * network.ct, 1 / network.ra + 1j * w * network.c_gg
+    nodes = np.array([[y_s + y_g + y_t, -y_t], [-y_t - GM, y_t + y_l + GM]])
+    v_gate, v_source = np.linalg.solve(nodes, [y_s, 0])
+    expected = GM * (v_gate - v_source)
+    assert model.transconductance_eq_2_4(network, GM, w) == pytest.approx(expected, rel=1e-9)
+
+
+def test_gate_capacitance_to_ground_moved_from_ct_changes_the_gain():
+    whole = matched_network()
+    split = matched_network()
+    split.ct, split.c_gg = 0.92 * CT, 0.08 * CT
+    assert abs(model.transconductance_eq_2_4(split, GM, OMEGA)) != pytest.approx(
+        abs(model.transconductance_eq_2_4(whole, GM, OMEGA)), rel=1e-3)
+
+
 def test_current_division_eq_2_8():
     assert model.current_division_eq_2_8(0.03, 0.01) == pytest.approx(0.75)
 

@@ -52,3 +52,5 @@ Attempts
 The n-diffusion load raises the gain at 85 C by about 5 percent more than res_high_po and lowers it at -20 C by about 4 percent, which offsets part of M1's movement, and its smaller corner spread keeps the drop at ss, 85 C and 1.62 V near its release 0.3 value. The trim shunt stays res_high_po, so its share of the load moves with temperature by the difference of the two coefficients, which the conversion bench covers. The kit's n-diffusion model has no voltage coefficient, so the load's own distortion at the IF swing is not simulated.
 
 What is left is the supply movement (0.5 to 0.7 dB at each temperature), half of it the LO swing at the switch gates, which follows the buffer's supply, and the temperature movement at ff, where gm falls fastest.
+
+On the final cells (conversion bench, extracted, at tt, ss and ff with the trimmed codes 1000, 1000 and 0110) the gain runs from 22.12 dB (ff, 85 C, 1.62 V) to 23.66 dB (ff, -20 C, 1.98 V), so gain_spread_db is 1.54 dB and met. The P2 measure is the largest rise of an end above its own corner's trim point, +0.53 dB (ff, -20 C, 1.98 V), less the largest fall, -1.01 dB (ff, 85 C, 1.62 V): 1.54 dB against the aim of 1.5, which stays in signoff/pending with these figures.
