@@ -955,7 +955,8 @@ def main():
     print(f"lo_amp_v = {b.lo_amplitude:.4f}")
     print(f"lo_min_v = {b.lo_min:.4f}")
     print(f"lo_slope_v_per_ns = {b.lo_slope * 1e-9:.3f}")
-    print(f"load_side_ohm = {abs(z_if):.2f}")
+    print(f"load_side_ohm = {abs(loads[code].z_if):.2f}")
+    print(f"gate_to_ground_ff = {n.c_gg * 1e15:.2f}")
     print(f"if_cm_v = {loads[code].cm:.4f}")
 
 
