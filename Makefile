@@ -73,9 +73,13 @@ check: netlists layout test signoff
 conversion: netlists layout
 	signoff sim signoff/pitmix.toml conversion --corner tt
 
-# the tester's trim procedure at tt, ss and ff on the extracted core, recorded in doc/sweeps/tester_trim.txt
+# the tester's trim procedure against the application on the extracted core: the load
+# characterisation (pitmix/tester_load.json), the cases (tests/cases/tester_trim_*.json)
+# and the table doc/sweeps/tester_trim.txt, on two ngspice processes
 tester-trim: netlists layout
+	rm -rf build/tester/extract
 	signoff sim signoff/pitmix.toml power --corner tt --out build/tester/extract
+	@test -s build/tester/extract/netlists/pitmix_core.spice || { echo "signoff left no extracted core"; exit 1; }
 	env PYTHONPATH=. $(PYTHON) benches/tester.py build/tester/extract/netlists/pitmix_core.spice doc/sweeps/tester_trim.txt --out build/tester/run
 
 # the datasheet's figures from the last whole signoff run, and the drawn core

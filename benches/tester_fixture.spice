@@ -1,14 +1,19 @@
-* the macro on the production tester's load board: 50 ohm RF and LO sources, the pad path
-* of RF_IN (Lg 6.5 nH, 150 fF of pad and ESD capacitance, Ls 0.9 nH, Q of 10), IREF with its
-* 1 Mohm, TRIM through 1 kohm, and each IF pin through its pad into the tester's 10 pF probe
+* the macro on the production tester's load board: 50 ohm RF and LO sources, the RF match
+* to the pad of RF_IN (1.36 pF across the source, Lg 8.42 nH, 150 fF of pad and ESD
+* capacitance, Ls 0.9 nH, Q of 10), IREF with its 1 Mohm, TRIM through 1 kohm, and each IF
+* pin through its pad into the tester's 10 pF probe
 * the including deck sets code, rf_amp (open-circuit peak), lo_amp, f_rf, f_lo and
 * iref_nominal, and drives vdd
 
-.param lg=6.5n ls=0.9n
-.param r_lg={6.2832*f_rf*lg/10} r_ls={6.2832*f_rf*ls/10}
+* The match presents the application's source (50 ohm and 8.5 nH with a Q of 10, 63.1 +
+* j130.9 ohm at 2.45 GHz) to the pin behind its pad, so that the tester's RF path differs
+* from the application's by a fixed 0.87 dB whatever the part's input impedance.
+.param lg=8.42n ls=0.9n cs=1.36p f_q=2.45e9
+.param r_lg={6.2832*f_q*lg/10} r_ls={6.2832*f_q*ls/10}
 
 vrf rf_src 0 dc 0 sin(0 {rf_amp} {f_rf})
 rrf rf_src rf_a 50
+cmatch rf_a 0 {cs}
 llg rf_a rf_b {lg}
 rlg rf_b rf_in {r_lg}
 cpad_rf rf_in 0 150f

@@ -1,3 +1,4 @@
+import json
 import math
 import subprocess
 import sys
@@ -5,17 +6,31 @@ from pathlib import Path
 
 import pytest
 
-from pitmix import tester
-from pitmix.trim import READ_CODES, TrimError
+from pitmix import tester, trim
+from pitmix.trim import TrimError
 
 ROOT = Path(__file__).parents[1]
+CASES = sorted((ROOT / "tests/cases").glob("tester_trim_*.json"))
+CASE_NAMES = ["tt", "ss", "ff", "tt_rc_high", "tt_rc_low", "tt_iref_90", "tt_iref_110"]
 
-# -40 dBm incident into 50 ohm, peak
-TONE_V = math.sqrt(2 * 50 * 1e-7)
+# cases where the tester's code is not the application's, kept as listed misses
+EXPECTED_MISSES = {}
+
+# a made-up design and part: 2 pF of own capacitance, no excess, equal boards, 100 uA of
+# IF current into 600 ohm at 0000 and 375 ohm at 1111
+DESIGN = tester.Load(2e-12, (0.0, 0.0), 0.0)
+CURRENT = 1e-4
+G0, G15 = 1 / 600, 1.6 / 600
 
 
-def amplitude(gain_db):
-    return TONE_V * 10 ** (gain_db / 20)
+def amplitude(conductance, f_if, capacitance):
+    return CURRENT / abs(complex(conductance, 2 * math.pi * f_if * (DESIGN.capacitance + capacitance)))
+
+
+def part_readings():
+    return {(0, 1e6): amplitude(G0, 1e6, tester.TESTER_C),
+            (15, 1e6): amplitude(G15, 1e6, tester.TESTER_C),
+            (0, 20e6): amplitude(G0, 20e6, tester.TESTER_C)}
 
 
 def run_tester(*arguments):
@@ -23,107 +38,168 @@ def run_tester(*arguments):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-@pytest.fixture
-def offsets(monkeypatch):
-    # made-up offsets: the application reads 2 dB above the tester at code 0 and 1 dB at 15
-    monkeypatch.setattr(tester, "OFFSET_DB", {0: 2.0, 15: 1.0})
-
-
-# The tester reads 22 dB at code 0 and 19 dB at 15, so the application reads 24 and 20 dB.
-# 1 + 15 k = 10^(4/20) gives k = 0.038993, and the application's gain at code c is
-# 24 - 20 log10(1 + k c): 23.039 dB at code 3 and 22.741 dB at code 4, so code 3.
-# The offsets with the wrong sign give 20 and 18 dB (code 0), doubled 26 and 21 dB (code 8).
-TESTER = {0: amplitude(22.0), 15: amplitude(19.0)}
-
-
 def test_tone():
     assert tester.TONE_V == pytest.approx(3.16228e-3, rel=1e-5)
-    assert tester.F_IF == pytest.approx(1e6)
+    assert tester.TESTER_C == pytest.approx(10.15e-12)
 
 
-def test_translation(offsets):
-    translated = tester.application_readings({0: 0.01, 15: 0.02 / 3})
-    assert translated[0] == pytest.approx(0.0125893, rel=1e-5)
-    assert translated[15] == pytest.approx(0.00748013, rel=1e-5)
+# the physics
+
+def test_load_of_a_known_part():
+    current, g0, g15 = tester.load_fit(part_readings(), DESIGN)
+    assert current == pytest.approx(CURRENT, rel=1e-9)
+    assert 1 / g0 == pytest.approx(600, rel=1e-9)
+    assert 1 / g15 == pytest.approx(375, rel=1e-9)
 
 
-def test_known_amplitude(offsets):
-    code, a0, k = tester.choose_code(TESTER)
-    assert code == 3
-    assert a0 == pytest.approx(amplitude(24.0), rel=1e-9)
-    assert k == pytest.approx(0.0389929, rel=1e-5)
+def test_known_amplitude_gives_known_code():
+    # into 1 pF at 20 MHz: 0.06 V at 0000 over |1 + j 0.2262| is 25.346 dB, 0.0375 V at 1111
+    # over |1 + j 0.1414| is 21.395 dB; the shunt law then gives 23.021 dB at code 8, 23.280 at 7
+    # and 22.769 at 9, so code 8
+    application = tester.application_readings(part_readings(), DESIGN)
+    assert trim.gain_db(application[0], tester.TONE_V) == pytest.approx(25.346, abs=1e-3)
+    assert trim.gain_db(application[15], tester.TONE_V) == pytest.approx(21.395, abs=1e-3)
+    assert tester.choose_code(part_readings(), design=DESIGN)[0] == 8
 
 
-def test_wrong_translations_give_other_codes(monkeypatch):
-    monkeypatch.setattr(tester, "OFFSET_DB", {0: -2.0, 15: -1.0})
-    assert tester.choose_code(TESTER)[0] == 0
-    monkeypatch.setattr(tester, "OFFSET_DB", {0: 4.0, 15: 2.0})
-    assert tester.choose_code(TESTER)[0] == 8
+def test_boards_and_excess_enter_with_their_signs():
+    base = tester.application_readings(part_readings(), DESIGN)
+    boards = tester.application_readings(part_readings(), tester.Load(2e-12, (0.0, 0.0), 0.5))
+    assert boards[0] / base[0] == pytest.approx(10 ** (0.5 / 20), rel=1e-9)
+    excess = tester.application_readings(part_readings(), tester.Load(2e-12, (0.05, 0.0), 0.0))
+    assert excess[0] < base[0]
 
 
-def test_shipped_offsets():
-    # the application reads 24.5 dB at code 0 and k is 0.05: 23.286 dB at code 3 and 22.916 dB at 4
-    assert sorted(tester.OFFSET_DB) == sorted(READ_CODES)
-    readings = {code: amplitude(24.5) / (1 + 0.05 * code) / 10 ** (tester.OFFSET_DB[code] / 20) for code in READ_CODES}
-    assert tester.choose_code(readings)[0] == 4
+def test_either_order():
+    readings = part_readings()
+    forward = tester.choose_code(readings, design=DESIGN)[0]
+    backward = tester.choose_code(dict(reversed(list(readings.items()))), design=DESIGN)[0]
+    pairs = tester.choose_code(list(readings.items())[::-1], design=DESIGN)[0]
+    assert forward == backward == pairs == 8
 
 
-def test_either_order(offsets):
-    forward = {0: TESTER[0], 15: TESTER[15]}
-    backward = {15: TESTER[15], 0: TESTER[0]}
-    assert tester.choose_code(forward)[0] == tester.choose_code(backward)[0] == 3
-    assert tester.choose_code([(15, TESTER[15]), (0, TESTER[0])])[0] == 3
+@pytest.mark.parametrize("drop", [(0, 1e6), (15, 1e6), (0, 20e6)])
+def test_missing_reading(drop):
+    readings = part_readings()
+    del readings[drop]
+    with pytest.raises(TrimError):
+        tester.choose_code(readings, design=DESIGN)
+    readings[drop] = None
+    with pytest.raises(TrimError):
+        tester.choose_code(readings, design=DESIGN)
+
+
+@pytest.mark.parametrize("garbled", ["abc", "", "0.02 V", 0.0, -0.03, float("nan"), float("inf")])
+@pytest.mark.parametrize("key", [(0, 1e6), (15, 1e6), (0, 20e6)])
+def test_garbled_reading(garbled, key):
+    readings = part_readings()
+    readings[key] = garbled
+    with pytest.raises(TrimError):
+        tester.choose_code(readings, design=DESIGN)
 
 
 @pytest.mark.parametrize("readings", [
-    {0: TESTER[0]},
-    {15: TESTER[15]},
-    {0: TESTER[0], 15: None},
-    {0: None, 15: TESTER[15]},
-    [(0, TESTER[0])],
-    [],
+    {(0, 1e6): 0.06, (15, 1e6): 0.0375, (0, 2e6): 0.04},
+    {(0, 1e6): 0.06, (7, 1e6): 0.0375, (0, 20e6): 0.04},
+    [((0, 1e6), 0.06), ((15, 1e6), 0.0375), ((0, 20e6), 0.04), ((0, 20e6), 0.041)],
+    {"0@1": 0.06, (15, 1e6): 0.0375, (0, 20e6): 0.04},
 ])
-def test_missing_reading(offsets, readings):
+def test_wrong_readings(readings):
     with pytest.raises(TrimError):
-        tester.choose_code(readings)
+        tester.choose_code(readings, design=DESIGN)
 
 
-@pytest.mark.parametrize("readings", [
-    {0: TESTER[0], 7: TESTER[15]},
-    [(0, TESTER[0]), (15, TESTER[15]), (7, TESTER[15])],
-    [(0, TESTER[0]), (0, TESTER[15])],
-])
-def test_wrong_codes(offsets, readings):
+def test_impossible_ratio():
+    readings = part_readings()
+    readings[0, 20e6] = readings[0, 1e6] * 1.01
     with pytest.raises(TrimError):
-        tester.choose_code(readings)
-
-
-@pytest.mark.parametrize("garbled", ["abc", "", "0.02 V", 0.0, -TESTER[15], float("nan"), float("inf")])
-@pytest.mark.parametrize("code", READ_CODES)
-def test_garbled_reading(offsets, garbled, code):
-    readings = dict(TESTER)
-    readings[code] = garbled
+        tester.choose_code(readings, design=DESIGN)
+    readings[0, 20e6] = readings[0, 1e6] / 30
     with pytest.raises(TrimError):
-        tester.choose_code(readings)
+        tester.choose_code(readings, design=DESIGN)
+
+
+# the characterisation
+
+def test_characterise_known_design():
+    # 2.2 pF own, 620 ohm at 20 MHz at 0000 (600 ohm at 1 MHz, 3.33 percent more conductance),
+    # 380 ohm at 1111 with 0.5 percent; 100 uA, and a tester 0.5 dB below the application
+    capacitance, omega, omega1 = 2.2e-12, 2 * math.pi * 20e6, 2 * math.pi * 1e6
+    g_pole = {0: 1 / 620, 15: 1 / 380}
+    g_low = {0: 1 / 600, 15: 1 / 380 / 1.005}
+    sweep = {(code, c): CURRENT / abs(complex(g_pole[code], omega * (capacitance + c)))
+             for code, loads in ((0, (1e-12, 4e-12, 10.15e-12)), (15, (1e-12, 10.15e-12))) for c in loads}
+    low_if = {code: CURRENT / abs(complex(g_low[code], omega1 * (capacitance + 1e-12))) for code in (0, 15)}
+    tester_low = CURRENT * 10 ** (-0.5 / 20) / abs(complex(g_low[0], omega1 * (capacitance + tester.TESTER_C)))
+    design, _ = tester.characterise(sweep, low_if, tester_low)
+    assert design.capacitance == pytest.approx(capacitance, rel=1e-6)
+    assert design.excess[0] == pytest.approx(g_pole[0] / g_low[0] - 1, abs=1e-6)
+    assert design.excess[1] == pytest.approx(0.005, abs=1e-6)
+    assert design.boards_db == pytest.approx(0.5, abs=1e-6)
+
+
+def test_characterise_needs_every_point():
+    sweep = {(0, 1e-12): 0.058, (0, 4e-12): 0.054, (15, 1e-12): 0.037, (15, 10.15e-12): 0.032}
+    with pytest.raises(TrimError):
+        tester.characterise(sweep, {0: 0.06, 15: 0.037}, 0.058)
+
+
+def test_load_file_missing_or_garbled(tmp_path):
+    with pytest.raises(TrimError):
+        tester.load(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"capacitance_f": "x", "excess": {"0": 0, "15": 0}, "boards_db": 0}')
+    with pytest.raises(TrimError):
+        tester.load(garbled)
+
+
+def test_shipped_load():
+    design = tester.load()
+    assert 0.5e-12 < design.capacitance < 10e-12
+
+
+# the cases of make tester-trim, read on the extracted core
+
+def test_every_case_is_there():
+    assert sorted(path.stem.removeprefix("tester_trim_") for path in CASES) == sorted(CASE_NAMES)
+
+
+@pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem.removeprefix("tester_trim_"))
+def test_case(path):
+    record = json.loads(path.read_text())
+    readings = [(tester._reading(f"{name}={volts!r}")) for name, volts in record["tester_volts"].items()]
+    code = tester.choose_code(readings)[0]
+    application = {int(c): volts for c, volts in record["application_volts"].items()}
+    assert trim.choose_code(application, tester.TONE_V, trim.TARGET_GAIN_DB)[0] == record["application_code"]
+    assert code == record["tester_code"], "the table was made by another procedure or load file"
+
+    name = path.stem.removeprefix("tester_trim_")
+    if name in EXPECTED_MISSES:
+        print(f"listed miss {name}: tester {code:04b}, application {record['application_code']:04b}, "
+              f"{EXPECTED_MISSES[name]}")
+        if code != record["application_code"]:
+            pytest.xfail(f"listed miss: {EXPECTED_MISSES[name]}")
+    assert code == record["application_code"]
 
 
 def test_command_line():
-    # the shipped offsets with the application law of test_shipped_offsets give code 4
-    volts = {code: amplitude(24.5) / (1 + 0.05 * code) / 10 ** (tester.OFFSET_DB[code] / 20) for code in READ_CODES}
-    for order in (READ_CODES, READ_CODES[::-1]):
-        result = run_tester(*(f"{code}={volts[code]!r}" for code in order))
+    volts = part_readings()
+    names = {key: tester.reading_name(*key) for key in volts}
+    assert sorted(names.values()) == ["0@1", "0@20", "15@1"]
+    for order in (list(volts), list(volts)[::-1]):
+        arguments = [f"{names[key]}={volts[key]!r}" for key in order]
+        result = run_tester(*arguments)
         assert result.returncode == 0, result.stderr
-        assert result.stdout == "4\n"
+        assert result.stdout == f"{tester.choose_code(volts)[0]}\n"
 
 
 @pytest.mark.parametrize("arguments", [
-    ["0=0.0398"],
-    ["0=0.0398", "15="],
-    ["0=0.0398", "15=abc"],
-    ["0=0.0398", "15=0"],
-    ["0=0.0398", "15=-0.0282"],
-    ["0=0.0398", "7=0.0282"],
-    ["--target-db", "x", "0=0.0398", "15=0.0282"],
+    ["0@1=0.06", "15@1=0.0375"],
+    ["0@1=0.06", "15@1=0.0375", "0@20="],
+    ["0@1=0.06", "15@1=abc", "0@20=0.04"],
+    ["0@1=0.06", "15@1=0", "0@20=0.04"],
+    ["0=0.06", "15=0.0375", "0@20=0.04"],
+    ["--target-db", "x", "0@1=0.06", "15@1=0.0375", "0@20=0.04"],
 ])
 def test_command_line_fails(arguments):
     result = run_tester(*arguments)
