@@ -74,6 +74,35 @@ def tone(t, v, freq, start, periods):
     return 2 / span * _trapezoid(tw, y)
 
 
+def whole_periods(freq, span):
+    """Number of whole periods of freq in span seconds; an error where span holds no whole number."""
+    if not (math.isfinite(freq) and freq > 0):
+        raise ValueError(f"frequency {freq!r} is not positive")
+    if not (math.isfinite(span) and span > 0):
+        raise ValueError(f"span {span!r} s is not positive")
+    periods = freq * span
+    if round(periods) < 1 or not math.isclose(periods, round(periods), rel_tol=0, abs_tol=1e-6):
+        raise ValueError(f"{span:.6g} s holds {periods:.6g} periods at {freq:.6g} Hz, not a whole number")
+    return round(periods)
+
+
+def dbm(watts):
+    if not (math.isfinite(watts) and watts > 0):
+        raise ValueError(f"power {watts!r} W is not positive")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def tone_dbm(t, v, freq, start, span, ohms):
+    """Power in dBm of the component at freq of the voltage v across a resistance of ohms.
+
+    The tone is read over span seconds from start, which must hold whole periods of freq.
+    """
+    if not (math.isfinite(ohms) and ohms > 0):
+        raise ValueError(f"resistance {ohms!r} is not positive")
+    a = tone(t, v, freq, start, whole_periods(freq, span))
+    return dbm(abs(a) ** 2 / (2 * ohms))
+
+
 def crossings(t, v, level=0.0):
     """Times where v crosses level, as (times, slopes, directions).
 
@@ -157,6 +186,39 @@ def settle_time(t, v, t_ref, tol, period=None, final=None):
     if settled >= final_start:
         raise ValueError(f"the waveform does not settle before the final window ({settled:.4g} s)")
     return settled - t_ref
+
+
+def start_supply(data, supply, current, gate, final_current, final_gate, share=0.9, tolerance=0.05):
+    """Supply from which the current stays at or above share of final_current and the gate
+    stays within tolerance of final_gate, to the end of the record.
+
+    data maps vector names to arrays on one time scale, as read_wrdata returns them. The
+    final values are the intended state, given by the caller (an operating point at the top
+    supply), so a record that ends elsewhere has never started and fails.
+    """
+    for name in (supply, current, gate):
+        if name not in data:
+            raise ValueError(f"no vector {name}")
+    for what, value in (("final current", final_current), ("final gate voltage", final_gate)):
+        if not _is_number(value):
+            raise ValueError(f"{what} is not a finite number: {value!r}")
+    if not (final_current > 0 and 0 < share <= 1 and tolerance > 0):
+        raise ValueError(f"final current {final_current!r}, share {share!r} and tolerance {tolerance!r} "
+                         "must be positive, the share at most 1")
+    arrays = [np.asarray(data[name], dtype=float) for name in (supply, current, gate)]
+    if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 2:
+        raise ValueError("the supply, current and gate vectors are not of one length of at least two points")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise ValueError("a vector holds a value that is not finite")
+    vdd, flowing, voltage = arrays
+
+    held = (flowing >= share * final_current) & (np.abs(voltage - final_gate) <= tolerance)
+    if not held[-1]:
+        raise ValueError(f"never started: at the end {flowing[-1]:.4g} A against {final_current:.4g} A, "
+                         f"gate {voltage[-1]:.4g} V against {final_gate:.4g} V")
+    failed = np.flatnonzero(~held)
+    first = failed[-1] + 1 if failed.size else 0
+    return float(vdd[first])
 
 
 def worst(values, names=None, sense="min"):

@@ -132,3 +132,82 @@ def test_failed_point_stays_in_the_table(tmp_path):
     assert text.startswith("# written by make sweep-crossings (benches/sweeps.py crossings), extracted core")
     assert "ngspice exited 1" in text
     assert "3 of 4 points ran, 1 failed, 0 not run" in text
+
+
+# compression point
+
+def test_compression_point_between_levels():
+    levels = [-40, -30, -20, -10]
+    gains = [23.0, 22.9, 22.4, 21.4]
+    assert sweeps.compression_point(levels, gains) == pytest.approx(-20 + 0.4 / 1.0 * 10)
+
+
+def test_compression_point_in_either_order():
+    levels = [-10, -40, -20, -30]
+    gains = [21.4, 23.0, 22.4, 22.9]
+    assert sweeps.compression_point(levels, gains) == pytest.approx(-16.0)
+
+
+def test_compression_point_of_a_cubic():
+    # y = x - c x^3 loses 1 dB where 3/4 c A^2 = 1 - 10^(-1/20)
+    cubic = 145.0
+    amplitudes = np.sqrt(2 * 50 * 1e-3 * 10 ** (np.arange(-40, -15, 0.5) / 10))
+    gains = [20 * math.log10(1 - 0.75 * cubic * a**2) for a in amplitudes]
+    expected = 10 * math.log10((1 - 10 ** (-1 / 20)) / (0.75 * cubic) / (2 * 50 * 1e-3))
+    level = sweeps.compression_point(list(np.arange(-40, -15, 0.5)), gains)
+    assert level == pytest.approx(expected, abs=0.05)
+
+
+def test_no_compression_point_within_the_sweep():
+    assert sweeps.compression_point([-40, -30, -20], [23.0, 22.8, 22.5]) is None
+
+
+def test_compression_point_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        sweeps.compression_point([-40], [23.0])
+    with pytest.raises(ValueError):
+        sweeps.compression_point([-40, -30], [23.0, float("nan")])
+    with pytest.raises(ValueError):
+        sweeps.compression_point([-40, -40], [23.0, 22.0])
+    with pytest.raises(ValueError):
+        sweeps.compression_point([-40, -30, -20], [23.0, 22.0])
+
+
+# floor and the third order alone
+
+def test_floor_reads_the_empty_bins():
+    t = np.arange(0, 1.0105e-6, 10e-12)
+    v = 0.1 * np.cos(2 * np.pi * 20e6 * t) + 1e-5 * np.cos(2 * np.pi * 13e6 * t)
+    assert sweeps.floor_v(t, v, 10e-9, 1e-6) == pytest.approx(1e-5 / math.sqrt(6), rel=1e-3)
+
+
+def test_floor_needs_whole_periods():
+    t = np.arange(0, 1.0105e-6, 10e-12)
+    with pytest.raises(ValueError, match="whole number"):
+        sweeps.floor_v(t, np.cos(t), 10e-9, 0.95e-6)
+
+
+def test_clean_intercept_takes_the_lowest_clean_pair():
+    # product rising 3.0 from -36 to -33, 3.5 above; floor far below
+    readings = [(-36.0, -90.0, -130.0, -8.0), (-33.0, -81.0, -130.0, -8.1), (-30.0, -70.5, -130.0, -8.6)]
+    assert sweeps.clean_intercept(readings) == (-36.0, -33.0, 3.0, -8.0)
+    assert sweeps.clean_intercept(readings[::-1]) == (-36.0, -33.0, 3.0, -8.0)
+
+
+def test_clean_intercept_skips_products_near_the_floor():
+    readings = [(-36.0, -90.0, -100.0, -8.0), (-33.0, -81.0, -100.0, -8.1), (-30.0, -72.0, -100.0, -8.1)]
+    assert sweeps.clean_intercept(readings) == (-33.0, -30.0, 3.0, -8.1)
+
+
+def test_clean_intercept_none_when_higher_orders_act():
+    readings = [(-36.0, -90.0, -130.0, -8.0), (-33.0, -79.5, -130.0, -9.0)]
+    assert sweeps.clean_intercept(readings) is None
+
+
+def test_clean_intercept_refuses_garbled_readings():
+    with pytest.raises(ValueError):
+        sweeps.clean_intercept([(-36.0, -90.0, -130.0, -8.0)])
+    with pytest.raises(ValueError):
+        sweeps.clean_intercept([(-36.0, -90.0, -130.0, -8.0), (-33.0, float("nan"), -130.0, -8.0)])
+    with pytest.raises(ValueError):
+        sweeps.clean_intercept([(-36.0, -90.0, -130.0, -8.0), (-36.0, -81.0, -130.0, -8.0)])
