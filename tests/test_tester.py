@@ -14,7 +14,11 @@ CASES = sorted((ROOT / "tests/cases").glob("tester_trim_*.json"))
 CASE_NAMES = ["tt", "ss", "ff", "tt_rc_high", "tt_rc_low", "tt_iref_90", "tt_iref_110"]
 
 # cases where the tester's code is not the application's, kept as listed misses
-EXPECTED_MISSES = {}
+EXPECTED_MISSES = {
+    "ss": "codes 1000 and 1001 give 23.124 and 22.885 dB on the application's board, 0.124 and 0.115 dB "
+          "from the 23 dB target; the application's law fit picks 1000 and the tester's readings 1001, "
+          "which lies as near the target (doc/sweeps/tester_trim.txt)",
+}
 
 # a made-up design and part: 2 pF of own capacitance, no excess, equal boards, 100 uA of
 # IF current into 600 ohm at 0000 and 375 ohm at 1111

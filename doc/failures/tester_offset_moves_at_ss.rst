@@ -19,3 +19,5 @@ Fix
 - The tester's RF board gets a match (1.36 pF across the 50 ohm source, then 8.42 nH with a Q of 10 to the pad) that presents the application's source impedance to the pin behind its pad. The difference of the two RF paths is then 0.86 to 0.87 dB at every case of the AC analysis.
 
 The cases of doc/sweeps/tester_trim.txt and tests/test_tester.py show the result, misses included.
+
+On the final load and LO buffer `make tester-trim` ran all seven cases (48 transients, about 87 minutes on two ngspice processes). The tester picks the application's code at tt, ff, tt with resistors and capacitors high and low, and tt with IREF at 90 and 110 uA. At ss it picks 1001 where the application's procedure picks 1000. The application's board gives 23.124 dB at 1000 and 22.885 dB at 1001 there, 0.124 and 0.115 dB from the 23 dB target: the two codes straddle the target within 0.01 dB of each other, the application's law fit falls on one side and the tester's readings on the other. The case stays in tests/test_tester.py as a listed miss.
