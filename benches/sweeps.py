@@ -35,6 +35,8 @@ TONE_SPACING = 1e6
 TWO_TONE_WINDOW = 1e-6
 TWO_TONE_LEVELS = (-36.0, -33.0, -30.0)
 TWO_TONE_ENDS = (("tt", 27, 1.8), ("ss", -20, 1.62), ("ss", 85, 1.62))
+# at tt the lower product rose 2.4 and 2.8 dB a dB from -36 to -30 dBm, so two higher levels are added there
+TWO_TONE_EXTRA = {"tt": (-27.0, -24.0)}
 # bins of the 1 us window that no product below the eleventh order reaches
 EMPTY_BINS = (12e6, 13e6, 14e6, 27e6, 28e6, 29e6)
 # the third order alone acts where the products rise 3 dB a dB within this and stand this far above the floor
@@ -308,7 +310,8 @@ def end(corner, temp, vdd, **options):
 
 def twotone_points():
     return [end(corner, temp, vdd, level_dbm=level, window=TWO_TONE_WINDOW, reltol=1e-6)
-            for corner, temp, vdd in TWO_TONE_ENDS for level in TWO_TONE_LEVELS]
+            for corner, temp, vdd in TWO_TONE_ENDS
+            for level in TWO_TONE_LEVELS + TWO_TONE_EXTRA.get(corner, ())]
 
 
 def codes_points():

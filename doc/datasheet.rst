@@ -407,25 +407,55 @@ At ss, 85 C and 1.62 V, which is not a corner of the rows, the model read 8.4 dB
 Linearity
 ---------
 
-IIP3 for two tones 1 MHz apart comes from the model (model bench, schematic cells): M1's Volterra kernels through the degenerated input, with its curvature taken under the pair at the LO's gate levels, and the pair with its output from the compression of their conversion at M1's current for -24 dBm. It reads -4.25 dBm at tt, -11.31 dBm at ss and -2.47 dBm at ff (model bench, `signoff sim` at each corner on the current LO buffer). The pair's headroom at 1.62 V sets it at ss (-10.90 dBm from the pair alone). On the LO buffer of release 0.3 it read -12.09 dBm at ss, and the gates' higher crossing with the current buffer gave M1 the margin that closed the row (doc/failures/iip3_low_at_ss_hot_low_supply.rst).
+IIP3 for two tones 1 MHz apart comes from the model (model bench, schematic cells with the drawn wiring): M1's Volterra kernels through the degenerated input, with its curvature taken under the pair at the LO's gate levels, and the pair with its output from their conversion of one tone at TAIL at four levels, fitted with the fifth order kept apart, added to M1's third order with its phase, for both products (doc/model.rst). It reads @IIP3_TT@ dBm at tt, @IIP3_SS@ dBm at ss and @IIP3_FF@ dBm at ff (CI), and -8.33 dBm at ss, 85 C and 1.62 V (`signoff sim signoff/pitmix.toml model --corner ss --at temp=85`), all above the specification's -12 dBm.
+
+Two-tone transients on the extracted core check it (`make sweep-twotone`, doc/sweeps/twotone.txt, reltol 1e-6, tones 2.450 and 2.451 GHz, LO 2.430 GHz, 1 us after 10 ns, the trimmed codes). The table gives the intercept from the larger product at each level, and the slope of that product to the next level.
 
 .. list-table::
    :header-rows: 1
 
-   * - Two-tone transient (doc/sweeps/twotone.txt, extracted)
-     - -30 dBm a tone
-     - -24 dBm a tone
-     - model (release 0.3)
-   * - tt, 1.8 V, 27 C, code 1000
-     - -4.79 dBm
-     - -4.96 dBm
-     - -4.43 dBm
-   * - ss, 85 C, 1.62 V, code 1001
-     - -10.37 dBm
-     - -11.64 dBm
-     - -12.20 dBm
+   * - End
+     - -36 dBm a tone
+     - -33 dBm
+     - -30 dBm
+     - -27 dBm
+     - -24 dBm
+     - model
+@TWOTONE_ROWS@
 
-The transients ran at reltol 1e-6 over 1 us, on the LO buffer before its first stages grew, and the model column is from release 0.3.
+@TWOTONE_TEXT@
+
+The input 1 dB compression point comes from one tone swept in level at 20 MHz IF (`make sweep-compression`, doc/sweeps/compression.txt, extracted, trimmed codes). The radio's highest input is -20 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - End
+     - Gain at -40 dBm (dB)
+     - Change at -20 dBm (dB)
+     - Input 1 dB compression point
+   * - tt, 27 C, 1.8 V
+     - 23.08
+     - -0.24
+     - -15.2 dBm
+   * - ss, -20 C, 1.62 V
+     - 22.99
+     - -0.36
+     - -16.9 dBm
+   * - ss, 85 C, 1.62 V
+     - 22.23
+     - -0.96
+     - -19.9 dBm
+   * - ff, 85 C, 1.98 V
+     - 22.82
+     - -0.18
+     - -13.5 dBm
+   * - ff, 85 C, 1.62 V
+     - 22.12
+     - -0.31
+     - -16.2 dBm
+
+Every end compresses above -20 dBm, but ss at 85 C and 1.62 V only by 0.1 dB: at -20 dBm it has lost 0.96 dB, and its IF common mode has fallen from 0.67 to 0.63 V. The switches' drains, which sit at the IF common mode, set it.
 
 Power and start-up
 ------------------
@@ -437,29 +467,63 @@ On a slow ramp (0 to the corner's supply in 20 us, LO off) the reference current
 Production trim
 ---------------
 
-The load code is chosen at production test at 1.8 V and 27 C, and TRIM3..TRIM0 hold it afterwards. The tester drives RF_IN through 50 ohm and the pad path of the pin table (Lg 6.5 nH, 150 fF of pad and ESD capacitance, Ls 0.9 nH) with a -40 dBm tone at 2.450 GHz and the LO at 2.449 GHz. Each IF pin is loaded by a 150 fF pad and the tester's 10 pF probe, and the differential amplitude of the 1 MHz IF is read at codes 0000 and 1111. The procedure (`python3 -m pitmix.tester 0=VOLTS 15=VOLTS`, pitmix/tester.py) adds a fixed offset to each reading for the application's conditions (bare pin, 20 MHz into 1 pF), +0.147 dB at 0000 and +0.403 dB at 1111, fits the shunt law A(code) = A0 / (1 + k code) and returns the code whose gain is nearest 23 dB. A missing reading, a reading that is not a positive number, a reading at another code, or two readings less than 0.05 dB apart stop it with an error.
+The load code is chosen at production test at 1.8 V and 27 C, and TRIM3..TRIM0 hold it afterwards. The tester's RF board matches the pad (1.36 pF across the 50 ohm source, then 8.42 nH with a Q of 10 to the 150 fF pad), so that the pin sees the application's source impedance, and drives a -40 dBm tone at 2.450 GHz. Each IF pin is loaded by a 150 fF pad and the tester's 10 pF probe. The tester reads the differential IF amplitude three times, with the LO at the tone less the IF: code 0000 and code 1111 at a 1 MHz IF, and code 0000 again at a 20 MHz IF, where the probe's own pole takes about 3 dB. The procedure (`python3 -m pitmix.tester 0@1=VOLTS 15@1=VOLTS 0@20=VOLTS`, pitmix/tester.py) finds the part's load conductance at both codes and its IF current from those readings, with the node's own capacitance known, carries them to the application's 20 MHz into 1 pF, fits the shunt law A(code) = A0 / (1 + k code) and returns the code whose gain is nearest 23 dB. The node's capacitance (2.554 pF a pin), the load's small rise in conductance from 1 to 20 MHz and the two boards' gain difference (+0.855 dB) come from `make tester-trim` on the application's board at tt (pitmix/tester_load.json, generated). A missing, repeated or non-positive reading, or a 20 MHz reading that no load resistance gives, stops it with an error.
+
+The cases below come from `make tester-trim` on the final cells (doc/sweeps/tester_trim.txt, extracted, 1.8 V, 27 C, 48 transients). "Application" is the conversion bench's own procedure on its readings at 20 MHz into 1 pF.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Case
+     - Application code
+     - Gain (dB)
      - Tester code
-     - Conversion bench code
-     - Gain at the tester code (dB)
+     - Gain (dB)
+     - Result
    * - tt
      - 1000
+     - 23.08
      - 1000
-     - 23.13
-   * - ss
-     - 1010
+     - 23.08
+     - same code
+   * - ss, resistors and capacitors high
+     - 1000
+     - 23.12
      - 1001
-     - 22.87
-   * - ff
-     - 0101
-     - 0101
-     - 23.11
+     - 22.88
+     - listed miss
+   * - ff, resistors and capacitors low
+     - 0110
+     - 23.13
+     - 0110
+     - 23.13
+     - same code
+   * - tt, resistors and capacitors high
+     - 1001
+     - 23.04
+     - 1001
+     - 23.04
+     - same code
+   * - tt, resistors and capacitors low
+     - 0110
+     - 23.13
+     - 0110
+     - 23.13
+     - same code
+   * - tt, IREF 90 uA
+     - 0111
+     - 23.02
+     - 0111
+     - 23.02
+     - same code
+   * - tt, IREF 110 uA
+     - 1001
+     - 23.08
+     - 1001
+     - 23.08
+     - same code
 
-The offsets were characterised at tt (`make tester-trim`, doc/sweeps/tester_trim.txt, extracted, 1.8 V, 27 C). The load's resistance and capacitance move them by up to 0.25 dB at ss and ff, so the tester can choose one code away from the application's own optimum, as it does at ss, where the part is then trimmed 0.24 dB low. Its runs were made while the LO buffer's first stages changed, and they were not repeated on the final buffer.
+At ss the codes 1000 and 1001 read 23.124 and 22.885 dB on the application's board, 0.124 and 0.115 dB from the target: they straddle it within 0.01 dB of each other, and the two procedures fall on opposite sides (doc/failures/tester_offset_moves_at_ss.rst). The tester's code is as near the target there, but it is not the application's, so tests/test_tester.py keeps the case as a listed miss. With the tester's codes the ss corner's ends move down by about 0.23 dB. Its lowest end, 85 C and 1.62 V, reads 21.999 dB at 1001 (doc/sweeps/codes.txt, extracted) and becomes the lowest of all, so the spread across corners is 23.664 less 21.999, 1.67 dB, against 1.54 dB with the application's codes; both meet the specification's 2 dB.
 
 Layout
 ------
