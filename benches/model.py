@@ -1,6 +1,7 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -780,10 +781,34 @@ def model_trim_code(setup, text, devices):
 INCIDENT_V = math.sqrt(2 * 50 * 1e-7)
 
 
-def transfer(b, frequency, amplitude):
-    t = b.lo["time"]
-    diff = b.lo["v(if_p)"] - b.lo["v(if_n)"]
+def transfer(lo, frequency, amplitude):
+    t = lo["time"]
+    diff = lo["v(if_p)"] - lo["v(if_n)"]
     return abs(measure.tone(t, diff, frequency, SETTLE, round(frequency / F_NOISE))) / amplitude
+
+
+def run_apart(setup, deck, name, outputs):
+    """One run in a folder of its own, so that runs of one bench can go side by side."""
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(deck, folder, name, outputs=outputs)
+    return folder
+
+
+def noise_transfers(setup, devices):
+    """The long LO transient with the two probe sources: the transfers from a switch
+    gate and from the buffer's first stage to the IF, over one period of 1 MHz."""
+    folder = run_apart(setup, lo_deck(setup, devices, long=True), "lo_long", ["lo.txt"])
+    lo = measure.read_wrdata(folder / "lo.txt")
+    return transfer(lo, F_NOISE, GATE_PROBE), transfer(lo, F_BUFFER_PROBE, BUFFER_PROBE)
+
+
+def compression_tone(setup, k, current):
+    """The pair's conversion of one tone of this current at TAIL, as a phasor at the IF."""
+    folder = run_apart(setup, compression_deck(setup, current), f"compression_{k}", ["compression.txt"])
+    data = measure.read_wrdata(folder / "compression.txt")
+    carried = data["i(vmeterp)"] - data["i(vmetern)"]
+    return measure.tone(data["time"], carried, F_IF, SETTLE, IF_PERIODS)
 
 
 def environment_setup(folder_name, trim_point):
@@ -815,7 +840,17 @@ def main():
 
     setup = environment_setup("corner", trim_point=False)
     prepare(setup)
-    b = blocks(setup, text, devices, long=True)
+    b = blocks(setup, text, devices, long=False)
+    # the 1 us transient for the noise transfers runs beside the rest of the corner
+    background = ThreadPoolExecutor(max_workers=1)
+    try:
+        transfers = background.submit(noise_transfers, setup, devices)
+        corner_figures(setup, text, devices, b, code, transfers)
+    finally:
+        background.shutdown(wait=True)
+
+
+def corner_figures(setup, text, devices, b, code, transfers):
     temp_k = 273.15 + setup.temp
     temp_ratio = temp_k / model.T0
     side = b.m1["m1_id"] / 2
@@ -840,10 +875,41 @@ def main():
     f_ra = model.gate_shunt_noise_factor(n.ra, n.source_branch(omega), n.rs, temp_ratio)
     front = run(setup, front_noise_deck(setup, {**b.op, **b.m1}), "front", ["f_front"])
 
+    # linearity first, while the noise transfers' transient runs
+    levels = np.linspace(0, 1.05 * float(np.max(np.abs(b.wave))), STAGE_LEVELS)
+    run(setup, stage_deck(setup, devices, b.op, b.op["v_vg"], levels), "stage", [],
+        outputs=[f"stage_{k}.txt" for k in range(len(levels))])
+    coefficients = []
+    for k in range(len(levels)):
+        sweep = measure.read_wrdata(setup.folder / f"stage_{k}.txt")
+        coefficients.append(polynomial(sweep["v-sweep"], sweep["drain"], 5, b.op["v_vg"])[1:4])
+    coefficients = np.array(coefficients)
+    at_wave = [np.interp(np.abs(b.wave), levels, coefficients[:, j]) for j in range(3)]
+    stage = model.Nonlinearity(*(model.commutated_coefficient(b.split, g, LO_PERIODS) for g in at_wave))
+    a_m1 = model.iip3_source_amplitude(n, stage, omega, 2 * math.pi * TONE_SPACING)
+    a_m1_alone = model.iip3_source_amplitude(n, b.device, omega, 2 * math.pi * TONE_SPACING)
+
+    # M1's products below and above the tones, 2 f1 - f2 and 2 f2 - f1
+    upper = omega + 2 * math.pi * TONE_SPACING
+    products = {"low": model.volterra_kernels(n, stage, omega, omega, -upper),
+                "high": model.volterra_kernels(n, stage, upper, upper, -omega)}
+
+    # the pair and its output, from its conversion of one tone at TAIL at several levels
+    g_m1 = abs(products["low"][0])
+    currents = [TAIL_RF] + [g_m1 * 2 * math.sqrt(2 * model.RS * 1e-3 * 10 ** (dbm / 10)) for dbm in COMPRESSION_DBM]
+    with ThreadPoolExecutor(max_workers=len(currents)) as pool:
+        responses = list(pool.map(lambda item: compression_tone(setup, *item), enumerate(currents)))
+    _, kappa, mu = model.cubic_response(currents, responses)
+    a_pair = 1 / math.sqrt(abs(kappa)) / g_m1
+    fifth_share = abs(mu) * currents[-1] ** 2 / abs(kappa)
+    intercepts = {side: model.cascade_intercept(i1, i3, kappa) for side, (i1, i3) in products.items()}
+    a_total = min(intercepts.values())
+    i1, i3 = products["low"]
+    phase = math.degrees(np.angle(kappa * abs(i1) ** 2 / (0.75 * i3 / i1)))
+
     # IF terms, differential densities at the IF output against the IF; the two
     # transfers are taken as flat below 20 MHz, where the IF pole is far above
-    h_gate = transfer(b, F_NOISE, GATE_PROBE)
-    h_buffer = transfer(b, F_BUFFER_PROBE, BUFFER_PROBE)
+    h_gate, h_buffer = transfers.result()
     run(setup, noise_deck(setup, "v(gp_device, gn_device)", "vgatep", "switch gate noise", "gate_noise"),
         "gate_noise", [], outputs=["gate_noise.txt"])
     run(setup, noise_deck(setup, "v(lob_p, lob_n)", "vbufp", "LO buffer noise", "buffer_noise"),
@@ -879,42 +945,6 @@ def main():
             shares = " ".join(f"{terms[k][i] / source[i]:.4f}" for k in terms)
             table.write(f"{f:.6g} {model.db10(f_dsb[i]):.4f} {shares}\n")
     gain_oc_noise = gain_oc[at]
-
-    # linearity
-    levels = np.linspace(0, 1.05 * float(np.max(np.abs(b.wave))), STAGE_LEVELS)
-    run(setup, stage_deck(setup, devices, b.op, b.op["v_vg"], levels), "stage", [],
-        outputs=[f"stage_{k}.txt" for k in range(len(levels))])
-    coefficients = []
-    for k in range(len(levels)):
-        sweep = measure.read_wrdata(setup.folder / f"stage_{k}.txt")
-        coefficients.append(polynomial(sweep["v-sweep"], sweep["drain"], 5, b.op["v_vg"])[1:4])
-    coefficients = np.array(coefficients)
-    at_wave = [np.interp(np.abs(b.wave), levels, coefficients[:, j]) for j in range(3)]
-    stage = model.Nonlinearity(*(model.commutated_coefficient(b.split, g, LO_PERIODS) for g in at_wave))
-    a_m1 = model.iip3_source_amplitude(n, stage, omega, 2 * math.pi * TONE_SPACING)
-    a_m1_alone = model.iip3_source_amplitude(n, b.device, omega, 2 * math.pi * TONE_SPACING)
-
-    # M1's products below and above the tones, 2 f1 - f2 and 2 f2 - f1
-    upper = omega + 2 * math.pi * TONE_SPACING
-    products = {"low": model.volterra_kernels(n, stage, omega, omega, -upper),
-                "high": model.volterra_kernels(n, stage, upper, upper, -omega)}
-
-    # the pair and its output, from its conversion of one tone at TAIL at several levels
-    g_m1 = abs(products["low"][0])
-    currents = [TAIL_RF] + [g_m1 * 2 * math.sqrt(2 * model.RS * 1e-3 * 10 ** (dbm / 10)) for dbm in COMPRESSION_DBM]
-    responses = []
-    for k, current in enumerate(currents):
-        run(setup, compression_deck(setup, current), f"compression_{k}", [], outputs=["compression.txt"])
-        data = measure.read_wrdata(setup.folder / "compression.txt")
-        carried = data["i(vmeterp)"] - data["i(vmetern)"]
-        responses.append(measure.tone(data["time"], carried, F_IF, SETTLE, IF_PERIODS))
-    _, kappa, mu = model.cubic_response(currents, responses)
-    a_pair = 1 / math.sqrt(abs(kappa)) / g_m1
-    fifth_share = abs(mu) * currents[-1] ** 2 / abs(kappa)
-    intercepts = {side: model.cascade_intercept(i1, i3, kappa) for side, (i1, i3) in products.items()}
-    a_total = min(intercepts.values())
-    i1, i3 = products["low"]
-    phase = math.degrees(np.angle(kappa * abs(i1) ** 2 / (0.75 * i3 / i1)))
 
     print(f"gain_db = {model.db20(model.incident_gain(gain_oc_if)):.4f}")
     print(f"gain_1mhz_db = {model.db20(model.incident_gain(gain_oc_noise)):.4f}")

@@ -68,37 +68,42 @@ Summary
      - Source
    * - conversion gain after trim
      - at least 12 dB
-     - 21.85 to 23.91 dB, 23.13 dB at typical
+     - 22.12 to 23.66 dB, 23.08 dB at typical
      - every corner end
      - extracted
    * - gain spread across corners
      - at most 2 dB
-     - 2.06 dB, not met
+     - 1.54 dB
      - ff, 85 C, 1.62 V to ff, -20 C, 1.98 V
+     - extracted
+   * - largest rise plus largest fall about each corner's trim point (aim)
+     - at most 1.5 dB
+     - 1.54 dB (+0.53, -1.01), not met
+     - ff
      - extracted
    * - conversion gain before trim
      - reported
-     - 21.31 to 24.27 dB
+     - 21.84 to 23.75 dB
      - every corner end
      - extracted
    * - S11, 2.40 to 2.48 GHz
      - at most -8 dB
-     - -11.51 dB worst (-9.83 dB behind a 150 fF pad)
+     - -11.54 dB worst (-9.82 dB behind a 150 fF pad)
      - ss (ff)
      - extracted
    * - DSB noise figure at 1 MHz
      - at most 10 dB
-     - 6.31, 6.78, 6.87 dB
+     - 8.36, 8.54, 8.97 dB
      - tt, ss, ff
      - model
    * - IIP3
      - at least -12 dBm
-     - -4.25, -11.31, -2.47 dBm
+     - -4.30, -5.35, -0.24 dBm
      - tt, ss, ff
      - model
    * - model against transistors
      - at most 1 dB
-     - 0.40, 0.13, 0.32 dB
+     - 0.37, 0.37, 0.48 dB
      - tt, ss, ff
      - model and extracted
    * - power
@@ -106,18 +111,38 @@ Summary
      - 13.27 mW
      - tt
      - extracted core, schematic LO buffer
+   * - start-up
+     - at most 1000 ns
+     - 235, 299, 176 ns
+     - tt, ss, ff
+     - extracted
+   * - saturation yield
+     - at least 0.9
+     - 1.0 (least M1 margin 0.163 V cold, 0.138 V hot)
+     - ss, 1.62 V, 30 samples at each temperature
+     - extracted
+   * - supply at which the bias starts on a 20 us ramp (project's row)
+     - at most 1.40 V
+     - 1.052, 1.200, 1.043 V; 1.240 V on the worst of ten samples
+     - tt, ss, ff; ss, -20 C
+     - extracted
    * - LO and 2 LO into the 50 ohm RF source (project's rows)
      - at most -47 dBm
-     - -54.15 dBm worst (2 LO behind the pad)
+     - -54.12 dBm worst (2 LO behind the pad)
      - ss
      - extracted
+   * - input 1 dB compression point (recorded sweep)
+     - at least -20 dBm
+     - -19.9 dBm worst
+     - ss, 85 C, 1.62 V
+     - extracted
 
-The figures come from the clean-clone CI run of release 0.3 (3580 s), except the noise figure, IIP3, power and LO leakage, which `signoff sim signoff/pitmix.toml BENCH --corner X` read after the LO buffer's last stage gained three pull-up units (doc/failures/lo2_leakage_at_rf_in.rst). On that buffer the conversion bench at the tt ends moved by 0.07 dB at most, and the conversion bench at ss and ff, the agreement bench and the mismatch run were not repeated. The CI run reads saturation_yield 1.0 at ss, 1.62 V and both temperatures (30 mismatch samples each, least M1 margin 0.100 V) and the start-up within 526 ns at ss, 269 ns at tt and 150 ns at ff (extracted).
+Every figure of this table except the compression point comes from the clean-clone CI run of this release (`.ci/run`, @CI_SECONDS@ s on 8 cores, SIGNOFF OPEN for pitmix with only the P2 aim failing, SIGNOFF PASS for pitmix_core). The compression point comes from `make sweep-compression`.
 
 Conversion gain
 ---------------
 
-The gain is the differential IF voltage over the incident RF voltage at the 50 ohm input, read by a single-bin DFT at 20 MHz over two IF periods after 10 ns of settling (conversion bench, extracted, CI). The trim code is chosen at each process corner at 1.8 V and 27 C and held at that corner's supply and temperature ends.
+The gain is the differential IF voltage over the incident RF voltage at the 50 ohm input, read by a single-bin DFT at 20 MHz over two IF periods after 10 ns of settling (conversion bench, extracted, CI). The trim code is chosen at each process corner at 1.8 V and 27 C from the readings at codes 0000 and 1111 there (25.37 and 21.45 dB at tt, 25.28 and 21.57 dB at ss, 25.04 and 20.86 dB at ff) and held at that corner's supply and temperature ends. Code 0000 stands at least 2.04 dB above the 23 dB target at every trim point. The last column is the figure of the P2 measure: the largest rise is +0.53 dB and the largest fall -1.01 dB, both at ff, so the measure is 1.54 dB against the aim of 1.5 dB (signoff/pending). The default code at the ss and ff trim points, 1.8 V and 27 C, is not run; at tt it is the corner's own run.
 
 .. list-table::
    :header-rows: 1
@@ -128,105 +153,121 @@ The gain is the differential IF voltage over the incident RF voltage at the 50 o
      - Supply (V)
      - After trim (dB)
      - Before trim, code 0111 (dB)
+     - After trim less the trim point (dB)
    * - tt
      - 1000
      - 27
      - 1.8
-     - 23.13 (trim point)
-     - not run apart
+     - 23.08 (trim point)
+     - 23.34
+     - 0.00
    * - tt
      - 1000
      - -20
      - 1.62
+     - 23.02
      - 23.27
-     - 23.53
+     - -0.05
    * - tt
      - 1000
      - -20
      - 1.98
-     - 23.77
-     - 24.03
+     - 23.47
+     - 23.72
+     - +0.39
    * - tt
+     - 1000
+     - 85
+     - 1.62
+     - 22.42
+     - 22.68
+     - -0.65
+   * - tt
+     - 1000
+     - 85
+     - 1.98
+     - 23.10
+     - 23.37
+     - +0.03
+   * - ss
+     - 1000
+     - 27
+     - 1.8
+     - 23.12 (trim point)
+     - not run
+     - 0.00
+   * - ss
+     - 1000
+     - -20
+     - 1.62
+     - 22.99
+     - 23.23
+     - -0.13
+   * - ss
+     - 1000
+     - -20
+     - 1.98
+     - 23.51
+     - 23.75
+     - +0.39
+   * - ss
      - 1000
      - 85
      - 1.62
      - 22.23
-     - 22.49
-   * - tt
+     - 22.48
+     - -0.89
+   * - ss
      - 1000
      - 85
      - 1.98
-     - 22.89
-     - 23.15
-   * - ss
-     - 1001
+     - 23.17
+     - 23.42
+     - +0.04
+   * - ff
+     - 0110
      - 27
      - 1.8
-     - 23.11 (trim point)
-     - not run apart
-   * - ss
-     - 1001
+     - 23.13 (trim point)
+     - not run
+     - 0.00
+   * - ff
+     - 0110
      - -20
      - 1.62
-     - 23.07
-     - 23.56
-   * - ss
-     - 1001
+     - 23.09
+     - 22.82
+     - -0.04
+   * - ff
+     - 0110
      - -20
      - 1.98
-     - 23.76
-     - 24.27
-   * - ss
-     - 1001
+     - 23.66
+     - 23.39
+     - +0.53
+   * - ff
+     - 0110
      - 85
      - 1.62
-     - 21.95
-     - 22.42
-   * - ss
-     - 1001
+     - 22.12
+     - 21.84
+     - -1.01
+   * - ff
+     - 0110
      - 85
      - 1.98
-     - 22.91
-     - 23.41
-   * - ff
-     - 0101
-     - 27
-     - 1.8
-     - 23.11 (trim point)
-     - not run apart
-   * - ff
-     - 0101
-     - -20
-     - 1.62
-     - 23.34
-     - 22.80
-   * - ff
-     - 0101
-     - -20
-     - 1.98
-     - 23.91
-     - 23.35
-   * - ff
-     - 0101
-     - 85
-     - 1.62
-     - 21.85
-     - 21.31
-   * - ff
-     - 0101
-     - 85
-     - 1.98
-     - 22.51
-     - 21.96
+     - 22.82
+     - 22.54
+     - -0.31
 
 .. image:: gain_corners.png
 
-The trim range at the two ends where it is tightest is recorded in doc/sweeps/codes.txt: 25.48 to 21.42 dB over the 16 codes at ff, -20 C and 1.98 V, and 24.27 to 20.66 dB at ss, 85 C and 1.62 V, every step between 0.20 and 0.33 dB and the gain falling with every code (`make sweep-codes`, extracted). Against the IF the gain at typical is flat within 0.2 dB from 1 to 20 MHz and 0.56 dB down at 40 MHz (`make sweep-if`, extracted). IREF 10 percent low or high moves the trimmed gain by at most 0.33 dB at any corner (`make sweep-iref`, extracted).
+The trim range at the two ends where it is tightest is recorded in doc/sweeps/codes.txt: 25.52 to 21.44 dB over the 16 codes at ff, -20 C and 1.98 V (4.08 dB, steps 0.22 to 0.34 dB) and 24.34 to 20.71 dB at ss, 85 C and 1.62 V (3.63 dB, steps 0.20 to 0.29 dB), the gain falling with every code (`make sweep-codes`, extracted). Against the IF the gain at typical is 0.20 dB higher at 1 MHz than at 20 MHz and 0.58 dB lower at 40 MHz (`make sweep-if`, doc/sweeps/if.txt, extracted). IREF 10 percent low or high moves the trimmed gain by -0.33 to +0.27 dB at tt, ss (-20 C, 1.62 V) and ff (85 C, 1.98 V) (`make sweep-iref`, doc/sweeps/iref.txt, extracted). At the crossings of resistors against transistors the gain reads 22.42 dB at ss with low resistors, -20 C, 1.62 V and 21.68 dB at ff with high resistors, 85 C, 1.62 V (`make sweep-crossings`, doc/sweeps/crossings.txt, extracted).
 
 Input match
 -----------
 
-The s11 bench drives the cell from 50 ohm with the LO held at its crossing bias. The worst S11 from 2.40 to 2.48 GHz is -15.27 dB at tt, -11.51 dB at ss and -18.13 dB at ff on a bare pin with Lg 8.5 nH, and -10.77, -10.05 and -9.83 dB behind 150 fF of pad with Lg 6.5 nH (s11 and s11_pad benches, extracted, CI).
+The s11 bench drives the cell from 50 ohm with the LO held at its crossing bias. The worst S11 from 2.40 to 2.48 GHz is -15.26 dB at tt, -11.54 dB at ss and -18.14 dB at ff on a bare pin with Lg 8.5 nH, and -10.75, -10.08 and -9.82 dB behind 150 fF of pad with Lg 6.5 nH (s11 and s11_pad benches, extracted, CI). `make check` writes the input's one-port at each corner, bare and behind the pad, as Touchstone files under build/touchstone for the integrator (pitmix/rfport.py, scikit-rf); the plot below is drawn from them through the board's inductors.
 
 .. image:: s11.png
 
@@ -235,7 +276,7 @@ LO leakage
 
 With no RF tone the cell still puts the LO and its harmonics back on its pins. The pair's commutated DC current carries the LO onto the IF pins, and TAIL, which dips at every crossing of the switch gates, reaches RF_IN at twice the LO through Cgd of M1, G1 and C1. The LO buffer's last stage rises faster than it falls, so the gates cross near their high level and the dip stays shallow (doc/failures/lo2_leakage_at_rf_in.rst).
 
-The leakage bench reads the power delivered into the 50 ohm RF source resistor and the IF amplitudes by single-bin DFTs over 20 LO periods after 10 ns of settling, at reltol 1e-6, with the trim code at 0111. The project's rows hold each of the four RF_IN figures to -47 dBm, the receiver spurious emission limit from 1 to 12.75 GHz of the European standard for 2.4 GHz wideband transmission systems. The figures below come from `signoff sim signoff/pitmix.toml leakage --corner X` on this design (extracted). The IF amplitudes are peak values into the 1 pF loads, with the common mode taken as the mean of the two pins.
+The leakage bench reads the power delivered into the 50 ohm RF source resistor and the IF amplitudes by single-bin DFTs over 20 LO periods after 10 ns of settling, at reltol 1e-6, with the trim code at 0111. The project's rows hold each of the four RF_IN figures to -47 dBm, the receiver spurious emission limit from 1 to 12.75 GHz of the European standard for 2.4 GHz wideband transmission systems. The figures below come from the leakage bench in CI (extracted). The IF amplitudes are peak values into the 1 pF loads, with the common mode taken as the mean of the two pins.
 
 .. list-table::
    :header-rows: 1
@@ -245,43 +286,43 @@ The leakage bench reads the power delivered into the 50 ohm RF source resistor a
      - ss
      - ff
    * - LO at RF_IN, bare pin (dBm)
-     - -82.57
-     - -82.32
-     - -80.34
+     - -82.58
+     - -82.34
+     - -80.39
    * - 2 LO at RF_IN, bare pin (dBm)
-     - -59.64
-     - -54.74
+     - -59.57
+     - -54.71
      - -58.55
    * - LO at RF_IN, behind the pad (dBm)
-     - -83.09
-     - -82.70
-     - -81.05
+     - -83.10
+     - -82.72
+     - -81.10
    * - 2 LO at RF_IN, behind the pad (dBm)
-     - -59.24
-     - -54.15
+     - -59.17
+     - -54.12
      - -58.29
    * - largest empty bin at RF_IN, bare and pad (dBm)
-     - -121.3, -121.4
-     - -130.8, -130.6
-     - -106.8, -107.0
+     - -121.3, -121.6
+     - -130.2, -130.0
+     - -106.9, -107.1
    * - LO at the IF pins, differential (mV)
-     - 85.3
-     - 79.7
-     - 96.7
+     - 83.5
+     - 77.9
+     - 94.3
    * - LO at the IF pins, common mode (mV)
      - 0.16
-     - 0.10
-     - 0.22
+     - 0.09
+     - 0.26
    * - 2 LO at the IF pins, differential (mV)
      - 0.16
      - 0.19
      - 0.14
    * - 2 LO at the IF pins, common mode (mV)
-     - 7.84
-     - 7.55
-     - 7.42
+     - 7.65
+     - 7.35
+     - 7.25
 
-The LO at RF_IN is set by the balance of the two LO phases and rises quickly when they leave antiphase, while the second harmonic hardly moves. The recorded sweep `make sweep-lophase` (doc/sweeps/lophase.txt, extracted) moves the phase of LO_N alone at every corner.
+The LO at RF_IN is set by the balance of the two LO phases and rises quickly when they leave antiphase, while the second harmonic hardly moves. The recorded sweep `make sweep-lophase` (doc/sweeps/lophase.txt, extracted) moves the phase of LO_N alone at every corner. Its rows at 0 degrees agree with the CI figures above within 0.1 dB.
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +393,7 @@ A run at reltol 1e-7 and a 5 ps step at tt reads the same four figures within 0.
 Noise figure
 ------------
 
-The DSB noise figure at a 1 MHz IF is an estimate of the model from `.noise` densities of the schematic cells, at the code that the model's own trim picks (model bench, `signoff sim` at each corner on the current LO buffer).
+The DSB noise figure at a 1 MHz IF is an estimate of the model from `.noise` densities of the schematic cells with the drawn wiring, at the code that the model's own trim picks (model bench, CI).
 
 .. list-table::
    :header-rows: 1
@@ -362,52 +403,52 @@ The DSB noise figure at a 1 MHz IF is an estimate of the model from `.noise` den
      - ss
      - ff
    * - F_M1 of eq. 2.20
-     - 1.35
-     - 1.34
-     - 1.42
+     - 1.39
+     - 1.37
+     - 1.48
    * - inductor losses (F_R less 1) and R_A
      - 0.33
      - 0.28
      - 0.40
    * - switches' thermal noise
-     - 0.15
-     - 0.20
-     - 0.16
-   * - load and trim resistors
-     - 0.18
-     - 0.17
      - 0.24
+     - 0.30
+     - 0.28
+   * - load and trim resistors
+     - 0.20
+     - 0.17
+     - 0.25
    * - switches' flicker noise
-     - 1.23
-     - 1.45
-     - 1.45
+     - 2.65
+     - 2.81
+     - 3.18
    * - Rb at the switch gates
-     - 0.94
-     - 1.15
-     - 1.02
+     - 2.04
+     - 2.20
+     - 2.27
    * - LO buffer
-     - 0.09
-     - 0.16
-     - 0.16
+     - 0.01
+     - 0.01
+     - 0.03
    * - DSB noise figure (dB), row at most 10
-     - 6.31
-     - 6.78
-     - 6.87
+     - 8.36
+     - 8.54
+     - 8.97
    * - model trim code
-     - 1001
-     - 1011
-     - 0110
+     - 0111
+     - 0111
+     - 0101
 
-The model trims on its own gains, one or two codes above the conversion bench's on the extracted core, because its code-0000 reading is higher. Its 20 MHz gain at the default code agrees with a conversion transient of the extracted core within the specification's 1 dB at every corner (row model_agreement, CI).
+The model trims on its own gains, one or two codes below the conversion bench's on the extracted core (0111 at tt and ss, 0101 at ff, against 1000, 1000 and 0110), because its code-0000 reading is lower. Its 20 MHz gain at the default code agrees with a conversion transient of the extracted core within 0.37, 0.37 and 0.48 dB at tt, ss and ff (row model_agreement, CI).
 
-At ss, 85 C and 1.62 V, which is not a corner of the rows, the model read 8.4 dB on the LO buffer before its last stage changed (model bench run with `--at vdd=1.62 --at temp=85`, release 0.3), and this end was not run again. The switches' own flicker noise and Rb set most of the figure at every corner. The first two LO buffer stages were enlarged for this row (doc/failures/lobuf_flicker_jitter_at_ss.rst).
+The switches' own flicker noise and Rb at the switch gates set most of the figure at every corner, both through the simulated gate-to-IF transfer. The stretch row of 8 dB is missed at every corner. At ss, 85 C and 1.62 V, which is not a corner of the rows, the model reads 10.78 dB (`signoff sim signoff/pitmix.toml model --corner ss --at temp=85`), over the 10 dB that the row holds at the corners, with the switch flicker (4.19) and Rb (4.70) terms larger than at the ss corner (2.81 and 2.20). The LO at the gates is nearly the same there (0.483 V and 9.9 V/ns against 0.492 V and 10.0 V/ns), while Rb's noise at the gates rises from 5.5 to 6.7 nV per root hertz with temperature and the model's gain falls by 0.75 dB, so more of the IF noise counts against the source; the split between these was not run apart. An integrator who needs 10 dB over the whole temperature range at the slow corner should not rely on this release.
 
 .. image:: model_nf.png
 
 Linearity
 ---------
 
-IIP3 for two tones 1 MHz apart comes from the model (model bench, schematic cells with the drawn wiring): M1's Volterra kernels through the degenerated input, with its curvature taken under the pair at the LO's gate levels, and the pair with its output from their conversion of one tone at TAIL at four levels, fitted with the fifth order kept apart, added to M1's third order with its phase, for both products (doc/model.rst). It reads @IIP3_TT@ dBm at tt, @IIP3_SS@ dBm at ss and @IIP3_FF@ dBm at ff (CI), and -8.33 dBm at ss, 85 C and 1.62 V (`signoff sim signoff/pitmix.toml model --corner ss --at temp=85`), all above the specification's -12 dBm.
+IIP3 for two tones 1 MHz apart comes from the model (model bench, schematic cells with the drawn wiring): M1's Volterra kernels through the degenerated input, with its curvature taken under the pair at the LO's gate levels, and the pair with its output from their conversion of one tone at TAIL at four levels, fitted with the fifth order kept apart, added to M1's third order with its phase, for both products (doc/model.rst). It reads -4.30 dBm at tt, -5.35 dBm at ss and -0.24 dBm at ff (CI), and -8.33 dBm at ss, 85 C and 1.62 V (`signoff sim signoff/pitmix.toml model --corner ss --at temp=85`), all above the specification's -12 dBm.
 
 Two-tone transients on the extracted core check it (`make sweep-twotone`, doc/sweeps/twotone.txt, reltol 1e-6, tones 2.450 and 2.451 GHz, LO 2.430 GHz, 1 us after 10 ns, the trimmed codes). The table gives the intercept from the larger product at each level, and the slope of that product to the next level.
 
@@ -421,9 +462,29 @@ Two-tone transients on the extracted core check it (`make sweep-twotone`, doc/sw
      - -27 dBm
      - -24 dBm
      - model
-@TWOTONE_ROWS@
+   * - tt, 27 C, 1.8 V, code 1000
+     - -5.61 (2.40)
+     - -4.72 (2.77)
+     - -4.40 (2.92)
+     - -4.32 (3.02)
+     - -4.42
+     - -4.30 (code 0111)
+   * - ss, -20 C, 1.62 V, code 1000
+     - -6.26 (2.73)
+     - -5.87 (2.95)
+     - -5.81
+     - not run
+     - not run
+     - -5.35 (code 0111)
+   * - ss, 85 C, 1.62 V, code 1000
+     - -9.90 (2.81)
+     - -9.64 (3.16)
+     - -9.94
+     - not run
+     - not run
+     - -8.33 (code 0111)
 
-@TWOTONE_TEXT@
+Figures are IIP3 in dBm, with the larger product's slope to the next level in dB a dB in brackets. The third order acts alone (slope 3.0 within 0.1, the larger product at least 15 dB over the empty bins) from -30 to -27 dBm at tt and from -33 to -30 dBm at ss, -20 C, and there the model agrees within 0.10 dB (tt) and 0.52 dB (ss, -20 C). At ss, 85 C and 1.62 V no two levels qualify (2.81 and 3.16 dB a dB), and the model is 1.3 to 1.6 dB above the transistors at every level. That comparison misses the 1 dB that the model is held to and stands in signoff/pending (doc/failures/iip3_model_optimistic_ss_hot.rst). The transistors themselves meet the iip3 row there with 2.06 dB to spare. At tt the products below -30 dBm do not rise 3 dB a dB: the lower product at 19 MHz falls less than the upper one at low levels, and the two higher levels at tt were added to find the clean range.
 
 The input 1 dB compression point comes from one tone swept in level at 20 MHz IF (`make sweep-compression`, doc/sweeps/compression.txt, extracted, trimmed codes). The radio's highest input is -20 dBm.
 
@@ -460,9 +521,9 @@ Every end compresses above -20 dBm, but ss at 85 C and 1.62 V only by 0.1 dB: at
 Power and start-up
 ------------------
 
-The supply power at typical is 13.27 mW, of which the LO buffer takes about 6.8 mW (power bench, extracted core, and the buffer's block bench, schematic, both on the current buffer). The start-up bench ramps VDD with the LO running and times the settling of M1's gate bias, the switch gates, TAIL and the buffer amplitude. It reads 269 ns at tt, 526 ns at ss and 150 ns at ff against the specification's 1000 ns (startup bench, extracted, CI of release 0.3). On the current buffer it reads 526 ns again at ss, and tt and ff were not run again.
+The supply power at typical is 13.27 mW, of which the LO buffer takes about 6.8 mW (power bench, extracted core, CI, and the buffer's block bench, schematic). The start-up bench ramps VDD in 50 ns with the LO running and times the settling of M1's gate bias, the switch gates, TAIL and the buffer amplitude. It reads 235 ns at tt, 299 ns at ss and 176 ns at ff against the specification's 1000 ns (startup bench, extracted, CI).
 
-On a slow ramp (0 to the corner's supply in 20 us, LO off) the reference current and VG reach their operating point by 1.054 V of supply at tt, 1.200 V at ss and 1.043 V at ff, and by 1.239 V on the worst of ten mismatch samples at ss, against the project's limit of 1.40 V (ramp bench, extracted, `signoff sim`).
+On a slow ramp (0 to the corner's supply in 20 us, LO off) the reference current and VG reach their operating point by 1.052 V of supply at tt, 1.200 V at ss and 1.043 V at ff, and by 1.240 V on the worst of ten mismatch samples at ss, -20 C, against the project's limit of 1.40 V (ramp bench, extracted, CI). Until the mirror starts, the IREF pin follows VDD and peaks at 1.15 V at ss (1.00 V at tt, 0.87 V at ff), so the reference source must let the pin rise to within 0.2 V of VDD. With IREF 10 percent high at ss, 85 C and 1.62 V, M1 keeps 0.195 V of margin and the switches 0.141 V (headroom_iref, CI).
 
 Production trim
 ---------------
@@ -535,9 +596,14 @@ The drawn core is 206.6 by 207.9 um (doc/layout.rst), clean in Magic and KLayout
 Limits of what was run
 ----------------------
 
-- The LO buffer is a schematic with 20 fF of estimated route on each output. Its recorded LO sweep shows it stops switching below 0.2 V of LO at ss, -20 C and 1.62 V (doc/sweeps/lo.txt, doc/failures/lobuf_stops_at_low_lo_cold_ss.rst).
-- The noise figure and IIP3 are model figures on schematic cells. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
-- The model's IIP3 was checked against two-tone transients at typical and at ss, 85 C and 1.62 V only, and those transients ran on the LO buffer before its first stages grew.
+- The LO buffer is a schematic with 20 fF of estimated route on each output. Its recorded LO sweep shows that at ss, -20 C and 1.62 V it needs at least 0.3 V of LO peak: it loses 4.0 dB at 0.2 V and stops switching at 0.15 V (doc/sweeps/lo.txt, doc/failures/lobuf_stops_at_low_lo_cold_ss.rst). Every other corner end holds its gain within 0.08 dB down to 0.1 V, except tt at -20 C and 1.62 V, which loses 2.1 dB at 0.1 V.
+- The noise figure and IIP3 are model figures on schematic cells with the drawn core's wiring. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. It reads 10.78 dB at ss, 85 C and 1.62 V, outside the corners of the rows.
+- The model's IIP3 agrees with two-tone transients on the extracted core within 0.10 dB at tt and 0.52 dB at ss, -20 C, and is 1.3 to 1.6 dB above them at ss, 85 C and 1.62 V (signoff/pending). The transients ran at the trimmed codes, the model at its own.
+- The input 1 dB compression point is -19.9 dBm at ss, 85 C and 1.62 V, 0.1 dB inside the radio's highest input of -20 dBm. It was run at five ends, not at all twelve.
+- The gain spread across corners meets 2 dB at 1.54 dB (1.67 dB with the tester's codes), and the P2 measure misses the aim of 1.5 dB by 0.04 dB (signoff/pending).
+- The tester's procedure picks the application's code in six of its seven cases; at ss it picks the neighbouring code, 0.24 dB lower, which lies as near the target.
+- The trim switches' gate drive is checked by a row at tt only (0.742 V against 0.65 V). At ff, -20 C the oppoint bench read 0.631 V at 1.62 V and 0.643 V at 1.98 V, under the plan's 0.65 V (doc/cells.rst). The codes sweep at ff, -20 C and 1.98 V keeps every step between 0.22 and 0.34 dB and the gain falling with every code; at 1.62 V the codes were not swept.
 - The LO leakage was read at the trim code 0111 and at the corners' own supply and temperature only, on a schematic LO buffer whose drawn routes and matching will move the LO at RF_IN.
-- The gain spread across corners is 2.08 dB against the specification's 2 dB and stays listed as unmet (doc/failures/gain_spread_extracted.rst).
+- The kit's n-diffusion resistor has no voltage coefficient, so the load's own distortion at the IF swing is not simulated.
 - Mismatch was run only for saturation_yield (30 samples at each temperature at ss and 1.62 V) and for the ramp start (10 samples at ss, -20 C and 1.62 V).
+- The default code at the ss and ff trim points (1.8 V, 27 C) was not run.

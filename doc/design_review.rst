@@ -170,22 +170,22 @@ The order of release 0.4 carried five cases read at review on the extracted core
      - The model's pair term came from the compression of one tone at M1's current for -24 dBm, where terms above the third order act, so it read -12.09 dBm of IIP3 at ss where two-tone transients on transistors gave -8.1 dBm at -30 dBm a tone.
      - misses the iip3 row while the circuit meets it
      - The pair's response is fitted at several M1 currents as a cubic with a fifth-order term apart, and its third order is added to M1's Volterra products with its phase, for both products; the lower intercept is reported. doc/model.rst says how the level was found.
-     - iip3 at every corner (model bench), tests/test_model.py::test_cubic_with_fifth_order_gives_the_cubic_intercept, and `make sweep-twotone` (doc/sweeps/twotone.txt)
+     - iip3 at every corner (model bench: -4.30, -5.35, -0.24 dBm), tests/test_model.py::test_cubic_with_fifth_order_gives_the_cubic_intercept, and `make sweep-twotone` (doc/sweeps/twotone.txt: the model within 0.10 dB at tt and 0.52 dB at ss, -20 C; 1.3 to 1.6 dB high at ss, 85 C, 1.62 V, listed in signoff/pending)
    * - Q2
      - gain_spread_db read 2.06 dB: the largest rise of an end above its trim point was +0.80 dB and the largest fall -1.26 dB, both at ff.
      - misses gain_spread_db
      - The load moved to n-diffusion, whose temperature coefficient offsets part of M1's fall in gm at a fixed current and whose corner spread keeps the slow corner's headroom; the other levers are recorded in doc/failures/gain_spread_levers.rst.
-     - gain_spread_db (conversion bench at every corner end, extracted) and the P2 goal gain_spread_p2_db, with the trim offset printed by every conversion run
+     - gain_spread_db (conversion bench at every corner end, extracted: 1.54 dB, met) and the P2 goal gain_spread_p2_db (1.54 dB against the aim of 1.5, listed in signoff/pending), with the trim offset printed by every conversion run
    * - Q3
      - The tester's procedure picked 1010 at ss where the conversion bench picks 1001, because its two readings at one tester IF cannot see the application's 20 MHz pole.
      - misses the spread row in production
      - A third reading, code 0000 at a 20 MHz tester IF, sees the pole; the procedure's cases come from `make tester-trim` on the final load.
-     - tests/test_tester.py on the recorded cases (doc/sweeps/tester_trim.txt), misses listed there
+     - tests/test_tester.py on the seven recorded cases (doc/sweeps/tester_trim.txt): the application's code in six, ss listed as a miss where codes 1000 and 1001 lie 0.124 and 0.115 dB from the target
    * - Q4
      - On a slow supply ramp the mirror stayed in a low-current state until VDD reached about 1.58 V at tt; at ss, -20 C it started only after the supply had settled at 1.62 V.
      - a part that may not start
      - LVT PMOS mirror at L 1 with the mirror output 6 percent narrower, and a 16 um LVT start-up device (doc/failures/bias_slow_ramp_start.rst).
-     - ramp_start at every corner and ramp_start_samples on mismatch samples at ss, -20 C (ramp bench, extracted)
+     - ramp_start at every corner (1.052, 1.200, 1.043 V) and ramp_start_samples on ten mismatch samples at ss, -20 C (1.240 V worst), against 1.40 V (ramp bench, extracted)
    * - Q5
      - The second LO harmonic at RF_IN was -49.9 dBm, 2.9 dB inside the receiver spurious-emission limit of -47 dBm, and the IF pins carry the LO.
      - costs margin at the integrator's pad

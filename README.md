@@ -16,53 +16,46 @@ pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (
 
 ## Results
 
-Release 0.3 adds the model of gain, DSB noise figure and IIP3 (doc/model.rst), the tester's trim procedure, the recorded sweeps and the datasheet (doc/datasheet.rst), and enlarges the LO buffer's first two stages. The transistor figures below come from `.ci/run` on a clean clone of this release, run whole (3580 s, SIGNOFF OPEN for pitmix with only the pending rows failing, SIGNOFF PASS for pitmix_core, both faults caught). Source "extracted" means the drawn core's extraction with the schematic LO buffer, and "model" means pitmix/model.py on block simulations of the schematic cells.
+Release 0.4 closes the specification with margin where it could: the model's IIP3 from the third order alone with both products, the load in n-diffusion for the gain spread, a third tester reading that sees the IF pole, a bias that starts on a slow supply, rows for the LO that the cell puts back on RF_IN, and the repairs of the review (doc/design_review.rst). The figures below come from `.ci/run` on a clean clone of this release with an empty HOME (@CI_SECONDS@ s on 8 cores; SIGNOFF OPEN for pitmix, where only the P2 aim fails, and SIGNOFF PASS for pitmix_core; both faults caught). "Extracted" means the drawn core's extraction with the schematic LO buffer; "model" means pitmix/model.py on block simulations of the schematic cells with the drawn core's wiring.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| conversion_gain_typical | at least 12 dB | 23.13 dB (code 1000) | tt | extracted |
-| conversion_gain | at least 12 dB | 21.85 dB lowest | ff, 85 C, 1.62 V | extracted |
-| conversion_gain_highest (stretch) | at most 26 dB | 23.91 dB | ff, -20 C, 1.98 V | extracted |
-| gain_spread_db | at most 2 dB | 2.06 dB, not met (three recorded attempts) | all corners | extracted |
-| conversion_gain_untrimmed (reported) | | 21.31 to 24.27 dB | all corners | extracted |
-| s11 | at most -8 dB | -11.51 dB worst | ss | extracted |
-| noise_figure_dsb | at most 10 dB | 6.39, 6.95, 6.80 dB | tt, ss, ff | model |
-| noise_figure_dsb_stretch | at most 8 dB | met at every corner | tt, ss, ff | model |
-| iip3 | at least -12 dBm | -4.43, -12.09 (not met, pending), -2.68 dBm | tt, ss, ff | model |
-| model_agreement | at most 1 dB | 0.40, 0.13, 0.32 dB | tt, ss, ff | model against extracted |
-| power | at most 14 mW | 12.65 mW | tt | extracted |
-| saturation_yield | at least 0.9 | 1.0 | ss, 1.62 V, -20 and 85 C, 30 samples each | extracted |
-| startup | at most 1000 ns | 526 ns worst | ss | extracted |
-| s11_core (drawn core alone) | at most -8 dB | -11.44 dB worst | ss | extracted |
+| conversion_gain_typical | at least 12 dB | 23.08 dB (code 1000) | tt | extracted |
+| conversion_gain | at least 12 dB | 22.12 dB lowest | ff, 85 C, 1.62 V | extracted |
+| conversion_gain_highest (stretch) | at most 26 dB | 23.66 dB | ff, -20 C, 1.98 V | extracted |
+| gain_spread_db | at most 2 dB | 1.54 dB | all corner ends | extracted |
+| gain_spread_p2_db (aim) | at most 1.5 dB | 1.54 dB (+0.53, -1.01), not met, in signoff/pending | ff | extracted |
+| conversion_gain_untrimmed (reported) | | 21.84 to 23.75 dB | all corner ends | extracted |
+| s11 | at most -8 dB | -15.26, -11.54, -18.14 dB | tt, ss, ff | extracted |
+| noise_figure_dsb | at most 10 dB | 8.36, 8.54, 8.97 dB | tt, ss, ff | model |
+| noise_figure_dsb_stretch | at most 8 dB | missed at every corner | tt, ss, ff | model |
+| iip3 | at least -12 dBm | -4.30, -5.35, -0.24 dBm | tt, ss, ff | model |
+| model_agreement | at most 1 dB | 0.37, 0.37, 0.48 dB | tt, ss, ff | model against extracted |
+| power | at most 14 mW | 13.27 mW | tt | extracted core, schematic LO buffer |
+| saturation_yield | at least 0.9 | 1.0 (least M1 margin 0.163 V cold, 0.138 V hot) | ss, 1.62 V, -20 and 85 C, 30 samples each | extracted |
+| startup | at most 1000 ns | 235, 299, 176 ns | tt, ss, ff | extracted |
+| s11_core (drawn core alone) | at most -8 dB | @S11_CORE@ | ss | extracted |
 
-The trim points (1.8 V, 27 C, the chosen code) read 23.13 dB at tt (1000), 23.11 dB at ss (1001) and 23.11 dB at ff (0101). In this run the model's IIP3 missed at ss by 0.09 dB, where the pair's headroom at 1.62 V sets it (doc/failures/iip3_low_at_ss_hot_low_supply.rst), and the LO buffer change below closed it. Two-tone transients on the extracted core read -4.8 dBm at typical and -10.4 dBm at ss, 85 C, 1.62 V (doc/sweeps/twotone.txt).
-
-The project's own rows, from the same run:
-
-| Row | Limit | Figure | Where | Source |
-|---|---|---|---|---|
-| s11_pad (150 fF at RF_IN, Lg 6.5 nH) | at most -8 dB | -9.83 dB worst | ff | extracted |
-| saturation_iref_high (IREF 110 uA) | saturated | yes, margins M1 0.180 V, switches 0.172 V | ss, 85 C, 1.62 V | extracted |
-| load_drop | 0.80 to 0.95 V | 0.837 V | tt | extracted |
-| trim_gate_drive | at least 0.65 V | 0.739 V | tt | extracted |
-| tail_margin | at least 0.10 V | 0.194 V | tt | extracted |
-| lo_amplitude | at least 1.5 V_LO,min | 2.99 | tt | extracted |
-| lo_slope | at least 10 V/ns | 13.5 V/ns | tt | extracted |
-
-The LO that the cell puts back on its pins is read by the leakage bench with no RF tone (doc/datasheet.rst). Its four rows hold the LO and its second harmonic delivered into the 50 ohm RF source to -47 dBm, the receiver spurious emission limit from 1 to 12.75 GHz of the European standard for 2.4 GHz wideband transmission systems. They were added after the run above, together with three pull-up units on the LO buffer's last stage that the second harmonic needed at ss (doc/failures/lo2_leakage_at_rf_in.rst). Their figures come from `signoff sim signoff/pitmix.toml leakage --corner X` on the current design, each run taking 1.5 to 2 minutes.
+The trim points (1.8 V, 27 C, the chosen code) read 23.08 dB at tt (1000), 23.12 dB at ss (1000) and 23.13 dB at ff (0110), and code 0000 stands at least 2.04 dB above the 23 dB target at each. The project's own rows, from the same run:
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| lo_leakage_bare (Lg 8.5 nH) | at most -47 dBm | -82.57, -82.32, -80.34 dBm | tt, ss, ff | extracted |
-| lo2_leakage_bare | at most -47 dBm | -59.64, -54.74, -58.55 dBm | tt, ss, ff | extracted |
-| lo_leakage_pad (150 fF at RF_IN, Lg 6.5 nH) | at most -47 dBm | -83.09, -82.70, -81.05 dBm | tt, ss, ff | extracted |
-| lo2_leakage_pad | at most -47 dBm | -59.24, -54.15, -58.29 dBm | tt, ss, ff | extracted |
+| s11_pad (150 fF at RF_IN, Lg 6.5 nH) | at most -8 dB | -10.75, -10.08, -9.82 dB | tt, ss, ff | extracted |
+| saturation_iref_high (IREF 110 uA) | saturated | yes, margins M1 0.195 V, switches 0.141 V | ss, 85 C, 1.62 V | extracted |
+| ramp_start (20 us supply ramp, LO off) | at most 1.40 V | 1.052, 1.200, 1.043 V | tt, ss, ff | extracted |
+| ramp_start_samples | at most 1.40 V | 1.240 V worst of ten | ss, -20 C, 1.62 V | extracted |
+| lo_leakage_bare, lo_leakage_pad | at most -47 dBm | -80.39 dBm worst (bare) | ff | extracted |
+| lo2_leakage_bare, lo2_leakage_pad | at most -47 dBm | -54.12 dBm worst (pad) | ss | extracted |
+| gain_rise_above_trim_point, gain_fall_below_trim_point (stretch) | +1.5, -1.5 dB | +0.53, -1.01 dB | ff | extracted |
+| load_drop | 0.80 to 0.95 V | 0.839 V | tt | extracted |
+| trim_gate_drive | at least 0.65 V | 0.742 V | tt | extracted |
+| tail_margin | at least 0.10 V | 0.214 V | tt | extracted |
+| lo_amplitude | at least 1.5 V_LO,min | 3.08 | tt | extracted |
+| lo_slope | at least 10 V/ns | 13.4 V/ns | tt | extracted |
 
-The buffer change moved figures of the first table, read with `signoff sim` on the current design but not in a whole run: power 13.27 mW at tt, the tt trim point 23.06 dB (code 1000) and the tt ends 22.20 to 23.70 dB (extracted), the DSB noise figure 6.31, 6.78 and 6.87 dB and IIP3 -4.25, -11.31 and -2.47 dBm at tt, ss and ff (model). IIP3 now meets the specification at ss and left signoff/pending. The conversion bench at ss and ff, the agreement bench, the s11 benches and the mismatch run were not repeated on it.
+The LO rows hold the LO and its second harmonic delivered into the 50 ohm RF source to -47 dBm, the receiver spurious emission limit from 1 to 12.75 GHz of the European standard for 2.4 GHz wideband transmission systems. The IF pins carry 78 to 94 mV of differential LO into the 1 pF loads and under 0.3 mV of common-mode LO (doc/datasheet.rst).
 
-In the saturation_yield run the sample with the smallest margin on M1 keeps 0.118 V at -20 C and 0.100 V at 85 C (the row asks for 0.05 V). The core is 206.6 by 207.9 um since the bias's start-up change and the n-diffusion load (doc/layout.rst), and the block benches at the crossings of the ranges are in doc/crossings.txt (`make crossings`, schematic).
-
-The previous release's `.ci/run` took 1341 s on 8 cores on a clean clone. This release's clean-clone run took 3580 s, over the 30 minutes that CI aims at. The model bench's 1 us noise-transfer transient at each corner, the agreement bench and the Cadd fault, which reruns the model at every corner, come on top of the conversion, start-up and headroom benches (doc/failures/extracted_core_slow.rst).
+From the recorded sweeps (extracted, outside CI): the input 1 dB compression point is -15.2 dBm at tt and -19.9 dBm at ss, 85 C, 1.62 V, the worst of five ends (doc/sweeps/compression.txt); two-tone transients give IIP3 -4.40 dBm at tt and -5.87 dBm at ss, -20 C where the third order acts alone, within 0.10 and 0.52 dB of the model, and -9.64 to -9.94 dBm at ss, 85 C, 1.62 V, where the model's -8.33 dBm is 1.3 to 1.6 dB high and the comparison is listed in signoff/pending (doc/sweeps/twotone.txt). The tester's procedure picks the application's code in six of its seven cases (doc/sweeps/tester_trim.txt).
 
 ![Conversion gain at every corner end](doc/gain_corners.png)
 
@@ -119,5 +112,5 @@ The sign-off is the `signoff` command, which the project needs and does not cont
 
 ## Recorded sweeps
 
-Runs too long for CI are make targets whose tables are committed under doc/sweeps/ with their generator (benches/sweeps.py, benches/leakage.py, benches/tester.py), failed points included: `make sweep-twotone` (two tones 1 MHz apart at typical and at ss, 85 C, 1.62 V, reltol 1e-6), `sweep-codes` (all 16 codes at ff, -20 C, 1.98 V and ss, 85 C, 1.62 V), `sweep-iref` (IREF 90 and 110 uA), `sweep-crossings` (resistors and capacitors against transistors), `sweep-lo` (LO from 0.1 to 0.6 V at every corner end), `sweep-if` (1 to 40 MHz), `make sweeps` for all of these, `make sweep-lophase` (the LO phase error against the LO at RF_IN at every corner, benches/leakage.py, outside `make sweeps`), and `make tester-trim` (the tester's procedure at each corner). They run on the extracted core with the schematic LO buffer, and each table names the LO buffer netlist it read.
+Runs too long for CI are make targets whose tables are committed under doc/sweeps/ with their generator (benches/sweeps.py, benches/leakage.py, benches/tester.py), failed points included: `make sweep-twotone` (two tones 1 MHz apart at typical and at ss, 1.62 V, -20 and 85 C, from -36 dBm a tone, reltol 1e-6), `sweep-compression` (one tone from -40 to -11 dBm at five ends, the input 1 dB compression point), `sweep-codes` (all 16 codes at ff, -20 C, 1.98 V and ss, 85 C, 1.62 V), `sweep-iref` (IREF 90 and 110 uA), `sweep-crossings` (resistors and capacitors against transistors), `sweep-lo` (LO from 0.1 to 0.6 V at every corner end), `sweep-if` (1 to 40 MHz), `make sweeps` for all of these, `make sweep-lophase` (the LO phase error against the LO at RF_IN at every corner, benches/leakage.py, outside `make sweeps`), and `make tester-trim` (the tester's procedure at each corner). They run on the extracted core with the schematic LO buffer, and each table names the LO buffer netlist it read.
 
