@@ -3,7 +3,6 @@ import hashlib
 import json
 import math
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -180,12 +179,7 @@ def compression_point(levels_dbm, gains_db, drop_db=1.0):
 # decks
 
 def header(point):
-    command = ["sh", str(ROOT / "benches/blocks/header.sh"), point.process, point.res, point.cap,
-               f"{point.temp:g}", f"{point.vdd:g}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise spice.SimulationError(result.stderr.strip() or "header.sh failed")
-    return result.stdout
+    return spice.corner_header(point.process, point.res, point.cap, point.temp, point.vdd)
 
 
 def two_tone_fixture():
@@ -239,13 +233,6 @@ rusage tranpoints traniter
 """
 
 
-def transient_points(log):
-    for line in log.splitlines():
-        if "transient timepoints" in line.lower():
-            return int(line.split("=")[-1])
-    raise ValueError("the log holds no count of transient time points")
-
-
 # measurement
 
 def figures(point, folder):
@@ -291,7 +278,7 @@ def run_point(point, folder):
         netlists = {"lobuf": fingerprint(LOBUF), "core": fingerprint(CORE)}
         log = spice.run(deck(point, folder), folder, "point", outputs=["wave.txt"], timeout=None)
         result = figures(point, folder)
-        result["points"] = transient_points(log)
+        result["points"] = measure.transient_points(log)
         result.update(netlists)
     except (spice.SimulationError, ValueError, OSError) as error:
         result = {"failed": "failed: " + str(error).replace(str(ROOT) + "/", "")}

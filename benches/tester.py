@@ -2,7 +2,6 @@ import argparse
 import hashlib
 import json
 import math
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -201,19 +200,7 @@ def netlist_gate(found):
 
 
 def header(case):
-    command = ["sh", str(ROOT / "benches/blocks/header.sh"), case.process, case.res, case.cap,
-               f"{tester.TEMP:g}", f"{tester.VDD:g}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise spice.SimulationError(result.stderr.strip() or "header.sh failed")
-    return result.stdout
-
-
-def transient_points(log):
-    for line in log.splitlines():
-        if "transient timepoints" in line.lower():
-            return int(line.split("=")[-1])
-    raise ValueError("the log holds no count of transient time points")
+    return spice.corner_header(case.process, case.res, case.cap, tester.TEMP, tester.VDD)
 
 
 def fingerprint(paths, text):
@@ -247,7 +234,7 @@ def simulate(run, out, netlist, reuse):
     data = measure.read_wrdata(folder / "if.txt")
     diff = data["v(if_p)"] - data["v(if_n)"]
     amplitude = abs(measure.tone(data["time"], diff, run.f_if, run.settle, run.periods))
-    result = {"amplitude": amplitude, "seconds": round(seconds, 1), "points": transient_points(log),
+    result = {"amplitude": amplitude, "seconds": round(seconds, 1), "points": measure.transient_points(log),
               "fingerprint": stamp}
     done.write_text(json.dumps(result, indent=1) + "\n")
     print(f"{run.case.name} {run.label}: {amplitude:.6g} V, {seconds:.0f} s", flush=True)

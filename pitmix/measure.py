@@ -300,3 +300,11 @@ def _integral(t, v, x):
     h = x - t[i]
     slope = (v[i + 1] - v[i]) / (t[i + 1] - t[i])
     return cumulative[i] + v[i] * h + 0.5 * slope * h**2
+
+
+def transient_points(log):
+    """The count of accepted transient time points that an ngspice log prints."""
+    for line in log.splitlines():
+        if "transient timepoints" in line.lower():
+            return int(line.split("=")[-1])
+    raise ValueError("the log holds no count of transient time points")

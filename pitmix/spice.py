@@ -74,3 +74,12 @@ def run(deck, folder, name, outputs=(), timeout=None):
         if not (folder / output).is_file():
             raise SimulationError(f"{path} wrote no {output}")
     return text
+
+
+def corner_header(process, res, cap, temp, vdd):
+    """The kit's model includes and .temp and vdd for one corner, from benches/blocks/header.sh."""
+    command = ["sh", str(ROOT / "benches/blocks/header.sh"), process, res, cap, f"{temp:g}", f"{vdd:g}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(result.stderr.strip() or "header.sh failed")
+    return result.stdout

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import sweeps
+from pitmix import measure
 
 
 def two_tone_record(amplitude, cubic=0.0, stop=1.0105e-6, step=10e-12):
@@ -117,9 +118,9 @@ def test_windows_hold_whole_periods():
 
 
 def test_transient_points_need_the_count():
-    assert sweeps.transient_points("Transient timepoints = 18938\n") == 18938
+    assert measure.transient_points("Transient timepoints = 18938\n") == 18938
     with pytest.raises(ValueError):
-        sweeps.transient_points("no count here\n")
+        measure.transient_points("no count here\n")
 
 
 def test_failed_point_stays_in_the_table(tmp_path):
