@@ -57,7 +57,7 @@ def main():
 
     setup = model_bench.environment_setup("model", trim_point=False)
     text, devices = model_bench.prepare(setup)
-    blocks = model_bench.blocks(setup, text, devices, long=False)
+    blocks = model_bench.blocks(setup, text, devices)
     load = model_bench.load(setup, CODE, blocks.m1["m1_id"] / 2)
     predicted = model_bench.incident_gain_db(blocks, load.z_if)
 

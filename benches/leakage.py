@@ -91,13 +91,6 @@ def if_figures(data):
     return result
 
 
-def transient_points(log):
-    for line in log.splitlines():
-        if "transient timepoints" in line.lower():
-            return int(line.split("=")[-1])
-    raise ValueError("the log holds no count of transient time points")
-
-
 def simulate(env, folder, phase_error=0.0, reltol=RELTOL, step=STEP):
     """Both RF pin conditions, one after the other, as {condition: (data, time points)}."""
     folder = Path(folder)
@@ -107,7 +100,7 @@ def simulate(env, folder, phase_error=0.0, reltol=RELTOL, step=STEP):
         (folder / output).unlink(missing_ok=True)
         log = spice.run(deck(env, condition, phase_error, reltol, step), folder, f"leakage_{condition}",
                         outputs=[output])
-        runs[condition] = (read(folder / output), transient_points(log))
+        runs[condition] = (read(folder / output), measure.transient_points(log))
     return runs
 
 

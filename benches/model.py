@@ -661,18 +661,17 @@ class Blocks:
     split: np.ndarray
 
 
-def blocks(setup, text, devices, long):
+def blocks(setup, text, devices):
     deck, names = rest_deck(setup, devices)
     op = run(setup, deck, "rest", names)
 
-    # the pair with the LO running converts a small RF current at TAIL
-    run(setup, lo_deck(setup, devices, long), "lo_long" if long else "lo", [], outputs=["lo.txt"])
+    # the pair with the LO running converts a small RF current at TAIL, over two IF periods
+    run(setup, lo_deck(setup, devices, long=False), "lo", [], outputs=["lo.txt"])
     data = measure.read_wrdata(setup.folder / "lo.txt")
     t = data["time"]
-    if_periods = round(F_IF / F_NOISE) if long else IF_PERIODS
     carried = data["i(vmeterp)"] - data["i(vmetern)"]
-    g_pair = abs(measure.tone(t, carried, F_IF, SETTLE, if_periods)) / TAIL_RF
-    mean_tail = measure.mean(t, data["v(tail)"], SETTLE, SETTLE + if_periods / F_IF)
+    g_pair = abs(measure.tone(t, carried, F_IF, SETTLE, IF_PERIODS)) / TAIL_RF
+    mean_tail = measure.mean(t, data["v(tail)"], SETTLE, SETTLE + IF_PERIODS / F_IF)
 
     # M1 at the mean TAIL of the running LO
     m1 = run(setup, gm_deck(setup, devices, op["v_vg"], mean_tail), "gm",
@@ -768,7 +767,7 @@ def incident_gain_db(b, z_load):
 
 def model_trim_code(setup, text, devices):
     """The trim procedure on the model's gains at the two read codes, at 1.8 V and 27 C."""
-    b = blocks(setup, text, devices, long=False)
+    b = blocks(setup, text, devices)
     side = b.m1["m1_id"] / 2
     readings = {}
     for code in trim.READ_CODES:
@@ -840,14 +839,10 @@ def main():
 
     setup = environment_setup("corner", trim_point=False)
     prepare(setup)
-    b = blocks(setup, text, devices, long=False)
+    b = blocks(setup, text, devices)
     # the 1 us transient for the noise transfers runs beside the rest of the corner
-    background = ThreadPoolExecutor(max_workers=1)
-    try:
-        transfers = background.submit(noise_transfers, setup, devices)
-        corner_figures(setup, text, devices, b, code, transfers)
-    finally:
-        background.shutdown(wait=True)
+    with ThreadPoolExecutor(max_workers=1) as background:
+        corner_figures(setup, text, devices, b, code, background.submit(noise_transfers, setup, devices))
 
 
 def corner_figures(setup, text, devices, b, code, transfers):
