@@ -287,7 +287,7 @@ iref 0 iref {IREF}
 rref iref 0 1meg
 {_bits()}cifp if_p 0 1p
 cifn if_n 0 1p
-itail 0 tail dc 0 sin(0 {tail_rf} {F_RF})
+itail 0 tail dc 0 sin(0 {tail_rf:.6g} {F_RF})
 
 xbias iref vg vlo vdd 0 pitmix_bias_drawn
 xgm rf_in rf_ls tail vg 0 pitmix_gm_drawn
@@ -891,7 +891,10 @@ def corner_figures(setup, text, devices, b, code, transfers):
 
     # the pair and its output, from its conversion of one tone at TAIL at several levels
     g_m1 = abs(products["low"][0])
-    currents = [TAIL_RF] + [g_m1 * 2 * math.sqrt(2 * model.RS * 1e-3 * 10 ** (dbm / 10)) for dbm in COMPRESSION_DBM]
+    # to six digits, as the decks print them, so that the last bits of g_m1 cannot move
+    # the transients' time steps: a change of 1e-16 moved IIP3 by 0.05 dB
+    currents = [TAIL_RF] + [float(f"{g_m1 * 2 * math.sqrt(2 * model.RS * 1e-3 * 10 ** (dbm / 10)):.6g}")
+                            for dbm in COMPRESSION_DBM]
     with ThreadPoolExecutor(max_workers=len(currents)) as pool:
         responses = list(pool.map(lambda item: compression_tone(setup, *item), enumerate(currents)))
     _, kappa, mu = model.cubic_response(currents, responses)

@@ -53,9 +53,9 @@ The trim points (1.8 V, 27 C, the chosen code) read 23.08 dB at tt (1000), 23.12
 | lo_amplitude | at least 1.5 V_LO,min | 3.08 | tt | extracted |
 | lo_slope | at least 10 V/ns | 13.4 V/ns | tt | extracted |
 
-The LO rows hold the LO and its second harmonic delivered into the 50 ohm RF source to -47 dBm, the receiver spurious emission limit from 1 to 12.75 GHz of the European standard for 2.4 GHz wideband transmission systems. The IF pins carry 78 to 94 mV of differential LO into the 1 pF loads and under 0.3 mV of common-mode LO (doc/datasheet.rst).
+The LO rows hold the LO and its second harmonic delivered into the 50 ohm RF source to -47 dBm, the receiver spurious emission limit from 1 to 12.75 GHz of the European standard for 2.4 GHz wideband transmission systems. The IF pins carry 78 to 94 mV of differential LO into the 1 pF loads and under 0.3 mV of common-mode LO (leakage bench, same run, extracted; doc/datasheet.rst).
 
-From the recorded sweeps (extracted, outside CI): the input 1 dB compression point is -15.2 dBm at tt and -19.9 dBm at ss, 85 C, 1.62 V, the worst of five ends (doc/sweeps/compression.txt); two-tone transients give IIP3 -4.40 dBm at tt and -5.87 dBm at ss, -20 C where the third order acts alone, within 0.13 and 0.53 dB of the model, and -9.64 to -9.94 dBm at ss, 85 C, 1.62 V, where the model's -8.35 dBm is 1.3 to 1.6 dB high and the comparison is listed in signoff/pending (doc/sweeps/twotone.txt). The tester's procedure picks the application's code in six of its seven cases (doc/sweeps/tester_trim.txt).
+From the recorded sweeps (extracted, outside CI): the input 1 dB compression point is -15.2 dBm at tt and -19.9 dBm at ss, 85 C, 1.62 V, the worst of five ends (doc/sweeps/compression.txt); two-tone transients give IIP3 -4.40 dBm at tt and -5.87 dBm at ss, -20 C where the third order acts alone, within 0.13 and 0.53 dB of the model, and -9.64 to -9.94 dBm at ss, 85 C, 1.62 V, where the model's -8.35 dBm is 1.3 to 1.6 dB high and the comparison is listed in signoff/pending (doc/sweeps/twotone.txt). The tester's procedure picks the application's code in six of its seven cases (`make tester-trim`, doc/sweeps/tester_trim.txt, extracted).
 
 ![Conversion gain at every corner end](doc/gain_corners.png)
 
