@@ -98,7 +98,7 @@ Summary
      - model
    * - IIP3
      - at least -12 dBm
-     - -4.27, -5.34, -0.22 dBm
+     - -4.25, -5.34, -0.20 dBm
      - tt, ss, ff
      - model
    * - model against transistors
@@ -137,7 +137,7 @@ Summary
      - ss, 85 C, 1.62 V
      - extracted
 
-Every figure of this table except the compression point comes from the clean-clone CI run of this release (`.ci/run`, 1489 s on 8 cores, SIGNOFF OPEN for pitmix with only the P2 aim failing, SIGNOFF PASS for pitmix_core). The compression point comes from `make sweep-compression`.
+Every figure of this table except the compression point comes from the clean-clone CI run of this release (`.ci/run`, 1486 s on 8 cores, SIGNOFF OPEN for pitmix with only the P2 aim failing, SIGNOFF PASS for pitmix_core). The compression point comes from `make sweep-compression`.
 
 Conversion gain
 ---------------
@@ -448,7 +448,7 @@ The switches' own flicker noise and Rb at the switch gates set most of the figur
 Linearity
 ---------
 
-IIP3 for two tones 1 MHz apart comes from the model (model bench, schematic cells with the drawn wiring): M1's Volterra kernels through the degenerated input, with its curvature taken under the pair at the LO's gate levels, and the pair with its output from their conversion of one tone at TAIL at four levels, fitted with the fifth order kept apart, added to M1's third order with its phase, for both products (doc/model.rst). It reads -4.27 dBm at tt, -5.34 dBm at ss and -0.22 dBm at ff (CI), and -8.35 dBm at ss, 85 C and 1.62 V (`signoff sim signoff/pitmix.toml model --corner ss --at temp=85`), all above the specification's -12 dBm.
+IIP3 for two tones 1 MHz apart comes from the model (model bench, schematic cells with the drawn wiring): M1's Volterra kernels through the degenerated input, with its curvature taken under the pair at the LO's gate levels, and the pair with its output from their conversion of one tone at TAIL at four levels, fitted with the fifth order kept apart, added to M1's third order with its phase, for both products (doc/model.rst). It reads -4.25 dBm at tt, -5.34 dBm at ss and -0.20 dBm at ff (CI), and -8.35 dBm at ss, 85 C and 1.62 V (`signoff sim signoff/pitmix.toml model --corner ss --at temp=85`, run before the pair's compression currents were rounded to six digits, within the model's 0.05 dB resolution of IIP3), all above the specification's -12 dBm.
 
 Two-tone transients on the extracted core check it (`make sweep-twotone`, doc/sweeps/twotone.txt, reltol 1e-6, tones 2.450 and 2.451 GHz, LO 2.430 GHz, 1 us after 10 ns, the trimmed codes). The table gives the intercept from the larger product at each level, and the slope of that product to the next level.
 
@@ -468,7 +468,7 @@ Two-tone transients on the extracted core check it (`make sweep-twotone`, doc/sw
      - -4.40 (2.92)
      - -4.32 (3.02)
      - -4.42
-     - -4.27 (code 0111)
+     - -4.25 (code 0111)
    * - ss, -20 C, 1.62 V, code 1000
      - -6.26 (2.73)
      - -5.87 (2.95)
@@ -484,7 +484,7 @@ Two-tone transients on the extracted core check it (`make sweep-twotone`, doc/sw
      - not run
      - -8.35 (code 0111)
 
-Figures are IIP3 in dBm, with the larger product's slope to the next level in dB a dB in brackets. The third order acts alone (slope 3.0 within 0.1, the larger product at least 15 dB over the empty bins) from -30 to -27 dBm at tt and from -33 to -30 dBm at ss, -20 C, and there the model agrees within 0.13 dB (tt) and 0.53 dB (ss, -20 C). At ss, 85 C and 1.62 V no two levels qualify (2.81 and 3.16 dB a dB), and the model is 1.3 to 1.6 dB above the transistors at every level. That comparison misses the 1 dB that the model is held to and stands in signoff/pending (doc/failures/iip3_model_optimistic_ss_hot.rst). The transistors themselves meet the iip3 row there with 2.06 dB to spare. At tt the products below -30 dBm do not rise 3 dB a dB: the lower product at 19 MHz falls less than the upper one at low levels, and the two higher levels at tt were added to find the clean range.
+Figures are IIP3 in dBm, with the larger product's slope to the next level in dB a dB in brackets. The third order acts alone (slope 3.0 within 0.1, the larger product at least 15 dB over the empty bins) from -30 to -27 dBm at tt and from -33 to -30 dBm at ss, -20 C, and there the model agrees within 0.15 dB (tt) and 0.53 dB (ss, -20 C). At ss, 85 C and 1.62 V no two levels qualify (2.81 and 3.16 dB a dB), and the model is 1.3 to 1.6 dB above the transistors at every level. That comparison misses the 1 dB that the model is held to and stands in signoff/pending (doc/failures/iip3_model_optimistic_ss_hot.rst). The transistors themselves meet the iip3 row there with 2.06 dB to spare. At tt the products below -30 dBm do not rise 3 dB a dB: the lower product at 19 MHz falls less than the upper one at low levels, and the two higher levels at tt were added to find the clean range.
 
 The input 1 dB compression point comes from one tone swept in level at 20 MHz IF (`make sweep-compression`, doc/sweeps/compression.txt, extracted, trimmed codes). The radio's highest input is -20 dBm.
 
@@ -598,7 +598,7 @@ Limits of what was run
 
 - The LO buffer is a schematic with 20 fF of estimated route on each output. Its recorded LO sweep shows that at ss, -20 C and 1.62 V it needs at least 0.3 V of LO peak: it loses 4.0 dB at 0.2 V and stops switching at 0.15 V (doc/sweeps/lo.txt, doc/failures/lobuf_stops_at_low_lo_cold_ss.rst). Every other corner end holds its gain within 0.08 dB down to 0.1 V, except tt at -20 C and 1.62 V, which loses 2.1 dB at 0.1 V.
 - The noise figure and IIP3 are model figures on schematic cells with the drawn core's wiring. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. It reads 10.79 dB at ss, 85 C and 1.62 V, outside the corners of the rows.
-- The model's IIP3 agrees with two-tone transients on the extracted core within 0.13 dB at tt and 0.53 dB at ss, -20 C, and is 1.3 to 1.6 dB above them at ss, 85 C and 1.62 V (signoff/pending). The transients ran at the trimmed codes, the model at its own.
+- The model's IIP3 agrees with two-tone transients on the extracted core within 0.15 dB at tt and 0.53 dB at ss, -20 C, and is 1.3 to 1.6 dB above them at ss, 85 C and 1.62 V (signoff/pending). The transients ran at the trimmed codes, the model at its own.
 - The input 1 dB compression point is -19.9 dBm at ss, 85 C and 1.62 V, 0.1 dB inside the radio's highest input of -20 dBm. It was run at five ends, not at all twelve.
 - The gain spread across corners meets 2 dB at 1.54 dB (1.67 dB with the tester's codes), and the P2 measure misses the aim of 1.5 dB by 0.04 dB (signoff/pending).
 - The tester's procedure picks the application's code in six of its seven cases; at ss it picks the neighbouring code, 0.24 dB lower, which lies as near the target.

@@ -170,7 +170,7 @@ The order of release 0.4 carried five cases read at review on the extracted core
      - The model's pair term came from the compression of one tone at M1's current for -24 dBm, where terms above the third order act, so it read -12.09 dBm of IIP3 at ss where two-tone transients on transistors gave -8.1 dBm at -30 dBm a tone.
      - misses the iip3 row while the circuit meets it
      - The pair's response is fitted at several M1 currents as a cubic with a fifth-order term apart, and its third order is added to M1's Volterra products with its phase, for both products; the lower intercept is reported. doc/model.rst says how the level was found.
-     - iip3 at every corner (model bench: -4.27, -5.34, -0.22 dBm), tests/test_model.py::test_cubic_with_fifth_order_gives_the_cubic_intercept, and `make sweep-twotone` (doc/sweeps/twotone.txt: the model within 0.13 dB at tt and 0.53 dB at ss, -20 C; 1.3 to 1.6 dB high at ss, 85 C, 1.62 V, listed in signoff/pending)
+     - iip3 at every corner (model bench: -4.25, -5.34, -0.20 dBm), tests/test_model.py::test_cubic_with_fifth_order_gives_the_cubic_intercept, and `make sweep-twotone` (doc/sweeps/twotone.txt: the model within 0.15 dB at tt and 0.53 dB at ss, -20 C; 1.3 to 1.6 dB high at ss, 85 C, 1.62 V, listed in signoff/pending)
    * - Q2
      - gain_spread_db read 2.06 dB: the largest rise of an end above its trim point was +0.80 dB and the largest fall -1.26 dB, both at ff.
      - misses gain_spread_db

@@ -53,4 +53,4 @@ The pair and its output are taken from their conversion of one tone at TAIL at f
 
 The level was found from the transistors. Release 0.3 took the pair's term from the compression of one tone at M1's current for -24 dBm, where terms above the third order act: at ss, -20 C and 1.62 V a two-tone transient's IM3 rose 3.7 dB a dB from -30 to -24 dBm a tone, and the model read -12.09 dBm where the transistors gave -8.1 dBm at -30 dBm a tone and -10.7 dBm at -24 dBm (two-tone transients on the extracted core of release 0.3). The two-tone sweep (`make sweep-twotone`, doc/sweeps/twotone.txt, extracted) runs tt and both ss ends at -36, -33 and -30 dBm a tone and prints the IM3 slope between levels; the model is compared with the sweep's intercept at the levels where that slope is 3.0 within 0.1. The fit's top level, -26 dBm, lies above them so that the fifth order has a lever, and the bench prints the fifth order's share of the third at that level (`pair_fifth_share`).
 
-On this release the sweep's third order acts alone from -30 to -27 dBm a tone at tt (two levels above -30 dBm were added there, because the lower product rose only 2.4 and 2.8 dB a dB below -30 dBm) and from -33 to -30 dBm at ss, -20 C, 1.62 V. There the transistors give -4.40 and -5.87 dBm, and the model -4.27 and -5.34 dBm (model bench, CI): 0.13 and 0.53 dB apart. At ss, 85 C, 1.62 V no two levels qualify (2.81 and 3.16 dB a dB), the transistors give -9.64 to -9.94 dBm at every level, and the model -8.35 dBm, 1.3 to 1.6 dB high; the comparison is listed in signoff/pending and analysed in doc/failures/iip3_model_optimistic_ss_hot.rst.
+On this release the sweep's third order acts alone from -30 to -27 dBm a tone at tt (two levels above -30 dBm were added there, because the lower product rose only 2.4 and 2.8 dB a dB below -30 dBm) and from -33 to -30 dBm at ss, -20 C, 1.62 V. There the transistors give -4.40 and -5.87 dBm, and the model -4.25 and -5.34 dBm (model bench, CI): 0.15 and 0.53 dB apart. At ss, 85 C, 1.62 V no two levels qualify (2.81 and 3.16 dB a dB), the transistors give -9.64 to -9.94 dBm at every level, and the model -8.35 dBm, 1.3 to 1.6 dB high; the comparison is listed in signoff/pending and analysed in doc/failures/iip3_model_optimistic_ss_hot.rst. The pair's fit rests on compressions of a few hundredths of a dB at its lower levels, so the model's IIP3 moves by up to 0.05 dB when the simulator takes other time steps; the compression currents are printed to six digits so that runs repeat (doc/failures/model_iip3_not_repeating.rst).

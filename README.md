@@ -16,7 +16,7 @@ pitmix is a 2.45 GHz merged LNA and single-balanced mixer hard macro on SKY130 (
 
 ## Results
 
-Release 0.4 closes the specification with margin where it could: the model's IIP3 from the third order alone with both products, the load in n-diffusion for the gain spread, a third tester reading that sees the IF pole, a bias that starts on a slow supply, rows for the LO that the cell puts back on RF_IN, and the repairs of the review (doc/design_review.rst). The figures below come from `.ci/run` on a clean clone of this release with an empty HOME (1489 s on 8 cores; SIGNOFF OPEN for pitmix, where only the P2 aim fails, and SIGNOFF PASS for pitmix_core; both faults caught). "Extracted" means the drawn core's extraction with the schematic LO buffer; "model" means pitmix/model.py on block simulations of the schematic cells with the drawn core's wiring.
+Release 0.4 closes the specification with margin where it could: the model's IIP3 from the third order alone with both products, the load in n-diffusion for the gain spread, a third tester reading that sees the IF pole, a bias that starts on a slow supply, rows for the LO that the cell puts back on RF_IN, and the repairs of the review (doc/design_review.rst). The figures below come from `.ci/run` on a clean clone of this release with an empty HOME (1486 s on 8 cores; SIGNOFF OPEN for pitmix, where only the P2 aim fails, and SIGNOFF PASS for pitmix_core; both faults caught). "Extracted" means the drawn core's extraction with the schematic LO buffer; "model" means pitmix/model.py on block simulations of the schematic cells with the drawn core's wiring.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ Release 0.4 closes the specification with margin where it could: the model's IIP
 | s11 | at most -8 dB | -15.26, -11.54, -18.14 dB | tt, ss, ff | extracted |
 | noise_figure_dsb | at most 10 dB | 8.36, 8.54, 8.98 dB | tt, ss, ff | model |
 | noise_figure_dsb_stretch | at most 8 dB | missed at every corner | tt, ss, ff | model |
-| iip3 | at least -12 dBm | -4.27, -5.34, -0.22 dBm | tt, ss, ff | model |
+| iip3 | at least -12 dBm | -4.25, -5.34, -0.20 dBm | tt, ss, ff | model |
 | model_agreement | at most 1 dB | 0.37, 0.37, 0.48 dB | tt, ss, ff | model against extracted |
 | power | at most 14 mW | 13.27 mW | tt | extracted core, schematic LO buffer |
 | saturation_yield | at least 0.9 | 1.0 (least M1 margin 0.163 V cold, 0.138 V hot) | ss, 1.62 V, -20 and 85 C, 30 samples each | extracted |
@@ -55,7 +55,7 @@ The trim points (1.8 V, 27 C, the chosen code) read 23.08 dB at tt (1000), 23.12
 
 The LO rows hold the LO and its second harmonic delivered into the 50 ohm RF source to -47 dBm, the receiver spurious emission limit from 1 to 12.75 GHz of the European standard for 2.4 GHz wideband transmission systems. The IF pins carry 78 to 94 mV of differential LO into the 1 pF loads and under 0.3 mV of common-mode LO (leakage bench, same run, extracted; doc/datasheet.rst).
 
-From the recorded sweeps (extracted, outside CI): the input 1 dB compression point is -15.2 dBm at tt and -19.9 dBm at ss, 85 C, 1.62 V, the worst of five ends (doc/sweeps/compression.txt); two-tone transients give IIP3 -4.40 dBm at tt and -5.87 dBm at ss, -20 C where the third order acts alone, within 0.13 and 0.53 dB of the model, and -9.64 to -9.94 dBm at ss, 85 C, 1.62 V, where the model's -8.35 dBm is 1.3 to 1.6 dB high and the comparison is listed in signoff/pending (doc/sweeps/twotone.txt). The tester's procedure picks the application's code in six of its seven cases (`make tester-trim`, doc/sweeps/tester_trim.txt, extracted).
+From the recorded sweeps (extracted, outside CI): the input 1 dB compression point is -15.2 dBm at tt and -19.9 dBm at ss, 85 C, 1.62 V, the worst of five ends (doc/sweeps/compression.txt); two-tone transients give IIP3 -4.40 dBm at tt and -5.87 dBm at ss, -20 C where the third order acts alone, within 0.15 and 0.53 dB of the model, and -9.64 to -9.94 dBm at ss, 85 C, 1.62 V, where the model's -8.35 dBm is 1.3 to 1.6 dB high and the comparison is listed in signoff/pending (doc/sweeps/twotone.txt). The tester's procedure picks the application's code in six of its seven cases (`make tester-trim`, doc/sweeps/tester_trim.txt, extracted).
 
 ![Conversion gain at every corner end](doc/gain_corners.png)
 
