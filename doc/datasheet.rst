@@ -93,8 +93,8 @@ Summary
      - extracted
    * - DSB noise figure at 1 MHz
      - at most 10 dB
-     - 8.36, 8.54, 8.98 dB
-     - tt, ss, ff
+     - 8.36, 8.54, 8.98 dB; exceeded at ss and ff at 85 C, 1.62 V
+     - tt, ss, ff (the corners of the rows)
      - model
    * - IIP3
      - at least -12 dBm
@@ -119,7 +119,7 @@ Summary
    * - saturation yield
      - at least 0.9
      - 1.0 (least M1 margin 0.163 V cold, 0.138 V hot)
-     - ss, 1.62 V, 30 samples at each temperature
+     - ss, 1.62 V, 30 samples at each temperature, no RF input
      - extracted
    * - supply at which the bias starts on a 20 us ramp (project's row)
      - at most 1.40 V
@@ -441,7 +441,7 @@ The DSB noise figure at a 1 MHz IF is an estimate of the model from `.noise` den
 
 The model trims on its own gains, one or two codes below the conversion bench's on the extracted core (0111 at tt and ss, 0101 at ff, against 1000, 1000 and 0110), because its code-0000 reading is lower. Its 20 MHz gain at the default code agrees with a conversion transient of the extracted core within 0.37, 0.37 and 0.48 dB at tt, ss and ff (row model_agreement, CI).
 
-The switches' own flicker noise and Rb at the switch gates set most of the figure at every corner, both through the simulated gate-to-IF transfer. The stretch row of 8 dB is missed at every corner. At ss, 85 C and 1.62 V, which is not a corner of the rows, the model reads 10.79 dB (`signoff sim signoff/pitmix.toml model --corner ss --at temp=85`), over the 10 dB that the row holds at the corners, with the switch flicker (4.21) and Rb (4.72) terms larger than at the ss corner (2.81 and 2.21). The LO at the gates is nearly the same there (0.483 V and 9.9 V/ns against 0.493 V and 9.9 V/ns), while Rb's noise at the gates rises from 5.5 to 6.7 nV per root hertz with temperature and the model's gain falls by 0.77 dB, so more of the IF noise counts against the source; the split between these was not run apart. An integrator who needs 10 dB over the whole temperature range at the slow corner should not rely on this release.
+The switches' own flicker noise and Rb at the switch gates set most of the figure at every corner, both through the simulated gate-to-IF transfer. The stretch row of 8 dB is missed at every corner. At ss, 85 C and 1.62 V, which is not a corner of the rows, the model reads 10.79 dB (`signoff sim signoff/pitmix.toml model --corner ss --at temp=85`), over the 10 dB that the row holds at the corners, with the switch flicker (4.21) and Rb (4.72) terms larger than at the ss corner (2.81 and 2.21). The LO at the gates is nearly the same there (0.483 V and 9.9 V/ns against 0.493 V and 9.9 V/ns), while Rb's noise at the gates rises from 5.5 to 6.7 nV per root hertz with temperature and the model's gain falls by 0.77 dB, so more of the IF noise counts against the source; the split between these was not run apart. At 85 C and 1.62 V the noise figure also exceeds 10 dB at ff and reaches about 10 dB at tt, so an integrator who needs 10 dB over the whole supply and temperature range should not rely on this release.
 
 .. image:: model_nf.png
 
@@ -523,7 +523,7 @@ Power and start-up
 
 The supply power at typical is 13.27 mW, of which the LO buffer takes about 6.8 mW (power bench, extracted core, CI, and the buffer's block bench, schematic). The start-up bench ramps VDD in 50 ns with the LO running and times the settling of M1's gate bias, the switch gates, TAIL and the buffer amplitude. It reads 235 ns at tt, 299 ns at ss and 176 ns at ff against the specification's 1000 ns (startup bench, extracted, CI).
 
-On a slow ramp (0 to the corner's supply in 20 us, LO off) the reference current and VG reach their operating point by 1.052 V of supply at tt, 1.200 V at ss and 1.043 V at ff, and by 1.240 V on the worst of ten mismatch samples at ss, -20 C, against the project's limit of 1.40 V (ramp bench, extracted, CI). Until the mirror starts, the IREF pin follows VDD and peaks at 1.15 V at ss (1.00 V at tt, 0.87 V at ff), so the reference source must let the pin rise to within 0.2 V of VDD. With IREF 10 percent high at ss, 85 C and 1.62 V, M1 keeps 0.195 V of margin and the switches 0.141 V (headroom_iref, CI).
+On a slow ramp (0 to the corner's supply in 20 us, LO off) the reference current and VG reach their operating point by 1.052 V of supply at tt, 1.200 V at ss and 1.043 V at ff, and by 1.240 V on the worst of ten mismatch samples at ss, -20 C, against the project's limit of 1.40 V (ramp bench, extracted, CI). Until the mirror starts, the IREF pin follows VDD and peaks at 1.15 V at ss (1.00 V at tt, 0.87 V at ff), so the reference source must let the pin rise to within 0.2 V of VDD. With no RF input and IREF 10 percent high at ss, 85 C and 1.62 V, M1 keeps 0.195 V of margin and the switches 0.141 V (headroom_iref, CI).
 
 Production trim
 ---------------
@@ -597,9 +597,10 @@ Limits of what was run
 ----------------------
 
 - The LO buffer is a schematic with 20 fF of estimated route on each output. Its recorded LO sweep shows that at ss, -20 C and 1.62 V it needs at least 0.3 V of LO peak: it loses 4.0 dB at 0.2 V and stops switching at 0.15 V (doc/sweeps/lo.txt, doc/failures/lobuf_stops_at_low_lo_cold_ss.rst). Every other corner end holds its gain within 0.08 dB down to 0.1 V, except tt at -20 C and 1.62 V, which loses 2.1 dB at 0.1 V.
-- The noise figure and IIP3 are model figures on schematic cells with the drawn core's wiring. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. It reads 10.79 dB at ss, 85 C and 1.62 V, outside the corners of the rows.
+- The noise figure and IIP3 are model figures on schematic cells with the drawn core's wiring. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. At 85 C and 1.62 V, outside the corners of the rows, it reads 10.79 dB at ss, exceeds 10 dB at ff and reaches about 10 dB at tt.
 - The model's IIP3 agrees with two-tone transients on the extracted core within 0.15 dB at tt and 0.53 dB at ss, -20 C, and is 1.3 to 1.6 dB above them at ss, 85 C and 1.62 V (signoff/pending). The transients ran at the trimmed codes, the model at its own.
 - The input 1 dB compression point is -19.9 dBm at ss, 85 C and 1.62 V, 0.1 dB inside the radio's highest input of -20 dBm. It was run at five ends, not at all twelve.
+- The saturation figures were read with no RF input. At the radio's highest input of -20 dBm, the switches' margin at the LO crossing falls below the 50 mV that the saturation row asks, at ss, 85 C and 1.62 V.
 - The gain spread across corners meets 2 dB at 1.54 dB (1.67 dB with the tester's codes), and the P2 measure misses the aim of 1.5 dB by 0.04 dB (signoff/pending).
 - The tester's procedure picks the application's code in six of its seven cases; at ss it picks the neighbouring code, 0.24 dB lower, which lies as near the target.
 - The trim switches' gate drive is checked by a row at tt only (0.742 V against 0.65 V). At ff, -20 C the oppoint bench read 0.631 V at 1.62 V and 0.643 V at 1.98 V, under the plan's 0.65 V (doc/cells.rst). The codes sweep at ff, -20 C and 1.98 V keeps every step between 0.22 and 0.34 dB and the gain falling with every code; at 1.62 V the codes were not swept.

@@ -27,12 +27,12 @@ Release 0.4 closes the specification with margin where it could: the model's IIP
 | gain_spread_p2_db (aim) | at most 1.5 dB | 1.54 dB (+0.53, -1.01), not met, in signoff/pending | ff | extracted |
 | conversion_gain_untrimmed (reported) | | 21.84 to 23.75 dB | all corner ends | extracted |
 | s11 | at most -8 dB | -15.26, -11.54, -18.14 dB | tt, ss, ff | extracted |
-| noise_figure_dsb | at most 10 dB | 8.36, 8.54, 8.98 dB | tt, ss, ff | model |
+| noise_figure_dsb | at most 10 dB | 8.36, 8.54, 8.98 dB; exceeded at ss and ff at 85 C, 1.62 V | tt, ss, ff (the corners of the rows) | model |
 | noise_figure_dsb_stretch | at most 8 dB | missed at every corner | tt, ss, ff | model |
 | iip3 | at least -12 dBm | -4.25, -5.34, -0.20 dBm | tt, ss, ff | model |
 | model_agreement | at most 1 dB | 0.37, 0.37, 0.48 dB | tt, ss, ff | model against extracted |
 | power | at most 14 mW | 13.27 mW | tt | extracted core, schematic LO buffer |
-| saturation_yield | at least 0.9 | 1.0 (least M1 margin 0.163 V cold, 0.138 V hot) | ss, 1.62 V, -20 and 85 C, 30 samples each | extracted |
+| saturation_yield | at least 0.9 | 1.0 (least M1 margin 0.163 V cold, 0.138 V hot) | ss, 1.62 V, -20 and 85 C, 30 samples each, no RF input | extracted |
 | startup | at most 1000 ns | 235, 299, 176 ns | tt, ss, ff | extracted |
 | s11_core (drawn core alone) | at most -8 dB | -15.13, -11.47, -17.95 dB | tt, ss, ff | extracted |
 
@@ -41,7 +41,7 @@ The trim points (1.8 V, 27 C, the chosen code) read 23.08 dB at tt (1000), 23.12
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | s11_pad (150 fF at RF_IN, Lg 6.5 nH) | at most -8 dB | -10.75, -10.08, -9.82 dB | tt, ss, ff | extracted |
-| saturation_iref_high (IREF 110 uA) | saturated | yes, margins M1 0.195 V, switches 0.141 V | ss, 85 C, 1.62 V | extracted |
+| saturation_iref_high (IREF 110 uA) | saturated | yes, margins M1 0.195 V, switches 0.141 V | ss, 85 C, 1.62 V, no RF input | extracted |
 | ramp_start (20 us supply ramp, LO off) | at most 1.40 V | 1.052, 1.200, 1.043 V | tt, ss, ff | extracted |
 | ramp_start_samples | at most 1.40 V | 1.240 V worst of ten | ss, -20 C, 1.62 V | extracted |
 | lo_leakage_bare, lo_leakage_pad | at most -47 dBm | -80.39 dBm worst (bare) | ff | extracted |
