@@ -600,7 +600,7 @@ Limits of what was run
 - The noise figure and IIP3 are model figures on schematic cells with the drawn core's wiring. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. At 85 C and 1.62 V, outside the corners of the rows, it reads 10.79 dB at ss, exceeds 10 dB at ff and reaches about 10 dB at tt.
 - The model's IIP3 agrees with two-tone transients on the extracted core within 0.15 dB at tt and 0.53 dB at ss, -20 C, and is 1.3 to 1.6 dB above them at ss, 85 C and 1.62 V (signoff/pending). The transients ran at the trimmed codes, the model at its own.
 - The input 1 dB compression point is -19.9 dBm at ss, 85 C and 1.62 V, 0.1 dB inside the radio's highest input of -20 dBm. It was run at five ends, not at all twelve.
-- The saturation figures were read with no RF input. At the radio's highest input of -20 dBm, the switches' margin at the LO crossing falls below the 50 mV that the saturation row asks, at ss, 85 C and 1.62 V.
+- At the radio's highest input of -20 dBm, the switches' margin at the LO crossing falls below the 50 mV that the saturation row asks, at ss, 85 C and 1.62 V.
 - The gain spread across corners meets 2 dB at 1.54 dB (1.67 dB with the tester's codes), and the P2 measure misses the aim of 1.5 dB by 0.04 dB (signoff/pending).
 - The tester's procedure picks the application's code in six of its seven cases; at ss it picks the neighbouring code, 0.24 dB lower, which lies as near the target.
 - The trim switches' gate drive is checked by a row at tt only (0.742 V against 0.65 V). At ff, -20 C the oppoint bench read 0.631 V at 1.62 V and 0.643 V at 1.98 V, under the plan's 0.65 V (doc/cells.rst). The codes sweep at ff, -20 C and 1.98 V keeps every step between 0.22 and 0.34 dB and the gain falling with every code; at 1.62 V the codes were not swept.
